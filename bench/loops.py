@@ -1,0 +1,493 @@
+import cmath
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+# PROBES
+# A probe moves one terminal of one device from its net to a new net, NET_probe, and the injection
+# goes between the two. The last entry says which side of the break the moved terminal is on.
+LNA_PROBES = {"p": ("xrf_p", 2, "inv_p", "return"), "n": ("xrf_n", 2, "inv_n", "return")}
+BIAS_PROBES = {"core": ("xcore_n2", 2, "gate_n", "forward"), "ptat": ("xptat_n2", 2, "ptat_n", "forward")}
+
+# DECK NETS
+LNA_NETS = {"out_p": "lna_p", "out_n": "lna_n", "ib": "ib_dut", "vdd": "vdd_lna", "vss": "0"}
+BIAS_NETS = {"ib_lna": "ib_sense", "ip_daci": "ip_sense", "vss": "0"}
+BIAS_OUTPUTS = ("ib_lna", "ib_loin", "ib_lat1", "ib_lat2", "ib_drvi", "ib_drvq", "ib_mixi", "ib_mixq", "ip_daci", "ip_dacq")
+
+# ALIVE WINDOWS
+LNA_SUPPLY_MA = (0.5, 8.0)
+LNA_FOOTER = "xmfoot"   # carries both inverters
+INVERTER_MA = (0.1, 6.0)
+CORE_COPY_UA = (5.0, 20.0)
+PTAT_COPY_UA = (0.85, 3.4)
+
+LNA_SWEEP = "dec 40 10k 20g"
+BIAS_SWEEP = "dec 20 1 1g"
+
+# BOTTOM OF THE SWEEP
+# A negative-feedback loop returns its signal near 0 deg there, and a positive one near 180 deg.
+NEGATIVE_FEEDBACK_DEG = 30
+POSITIVE_FEEDBACK_DEG = 150
+
+
+class MeasureError(Exception):
+    pass
+
+
+# NETLIST EDIT
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def find_subckt(text, name):
+    lines = logical_lines(text)
+    starts = [k for k, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{re.escape(name)}(\s|$)", line)]
+    if len(starts) != 1:
+        raise MeasureError(f"the netlist defines subcircuit {name} {len(starts)} times, not once")
+    for end in range(starts[0] + 1, len(lines)):
+        if re.match(r"(?i)\.ends\b", lines[end]):
+            return lines[starts[0]:end + 1]
+        if re.match(r"(?i)\.subckt\b", lines[end]):
+            break
+    raise MeasureError(f"subcircuit {name} has no .ends of its own")
+
+
+def probe_subckt(text, name, probes):
+    """The subcircuit renamed NAME_probe, each probe's terminal moved to NET_probe.
+
+    Returns the text, the new port list and, per probe, its forward and return nets."""
+    lines = find_subckt(text, name)
+    header = lines[0].split()
+    ports = header[2:]
+    if any("=" in port for port in ports):
+        raise MeasureError(f"subcircuit {name} has parameters, which this edit does not handle")
+    body = lines[1:-1]
+    nets = {word.lower() for line in body for word in line.split()}
+    added, sides = [], {}
+    for key, (device, terminal, node, side) in probes.items():
+        rows = [k for k, line in enumerate(body) if line.split() and line.split()[0].lower() == device]
+        if len(rows) != 1:
+            raise MeasureError(f"device {device} appears {len(rows)} times in subcircuit {name}, not once")
+        words = body[rows[0]].split()
+        if len(words) <= terminal or words[terminal] != node:
+            raise MeasureError(f"terminal {terminal} of {device} in {name} is not on net {node}")
+        moved = f"{node}_probe"
+        if moved.lower() in nets or moved in ports:
+            raise MeasureError(f"net {moved} already exists in subcircuit {name}")
+        if side not in ("forward", "return"):
+            raise MeasureError(f"probe {key} names no side of the break")
+        words[terminal] = moved
+        body[rows[0]] = " ".join(words)
+        added.append(moved)
+        if node not in ports:
+            added.append(node)
+        sides[key] = (moved, node) if side == "forward" else (node, moved)
+    ports = ports + added
+    text = "\n".join([f".subckt {name}_probe {' '.join(ports)}", *body, f".ends {name}_probe"]) + "\n"
+    return text, ports, sides
+
+
+def instance(label, ports, nets, cell):
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise MeasureError(f"no net given for port {', '.join(missing)} of {cell}")
+    return f"{label} {' '.join(nets[port] for port in ports)} {cell}"
+
+
+# NGSPICE OUTPUT
+def read_wrdata(path, names):
+    """{name: [complex]} and the frequencies from a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"ngspice wrote no {path.name}")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not rows or rows[0] != ["frequency"] + [name for name in names for _ in (0, 1)]:
+        raise MeasureError(f"{path.name} does not hold the columns frequency {' '.join(names)}")
+    try:
+        table = [[float(word) for word in row] for row in rows[1:]]
+    except ValueError:
+        raise MeasureError(f"{path.name} holds a value that is not a number") from None
+    width = 1 + 2 * len(names)
+    if len(table) < 10 or any(len(row) != width or not all(map(math.isfinite, row)) for row in table):
+        raise MeasureError(f"{path.name} is short, ragged or holds nan")
+    frequency = [row[0] for row in table]
+    if any(low <= 0 or high <= low for low, high in zip(frequency, frequency[1:])):
+        raise MeasureError(f"the frequencies in {path.name} do not rise")
+    columns = {name: [complex(row[1 + 2 * k], row[2 + 2 * k]) for row in table] for k, name in enumerate(names)}
+    return frequency, columns
+
+
+def read_values(text, names):
+    found = {}
+    for name in names:
+        hits = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", text)
+        if len(hits) != 1:
+            raise MeasureError(f"the ngspice log holds {name} {len(hits)} times, not once")
+        try:
+            found[name] = float(hits[0])
+        except ValueError:
+            raise MeasureError(f"{name} = {hits[0]} is not a number") from None
+        if not math.isfinite(found[name]):
+            raise MeasureError(f"{name} is not finite")
+    return found
+
+
+def check_window(name, value, window):
+    low, high = window
+    if not low <= value <= high:
+        raise MeasureError(f"{name} is {value:.4g}, outside {low:g} to {high:g}, so the circuit is not alive")
+
+
+# RETURN RATIO
+def double_injection(voltage_forward, voltage_return, current_return):
+    """Middlebrook's return ratio from a voltage run (both sides of the source) and a unit current run
+    (the current through the source, which flows into the return side)."""
+    ratios = []
+    for forward, back, current in zip(voltage_forward, voltage_return, current_return):
+        if forward == 0 or current == 1:
+            raise MeasureError("an injection run returned a singular point")
+        voltage_ratio = -back / forward
+        current_ratio = current / (1 - current)
+        denominator = voltage_ratio + current_ratio + 2
+        if denominator == 0:
+            raise MeasureError("the two injection runs do not combine at one point")
+        ratios.append((voltage_ratio * current_ratio - 1) / denominator)
+    return ratios
+
+
+def unwrapped_phase_deg(ratios):
+    phases = [math.degrees(cmath.phase(ratios[0]))]
+    for value in ratios[1:]:
+        step = math.degrees(cmath.phase(value)) - phases[-1]
+        phases.append(phases[-1] + (step + 180) % 360 - 180)
+    return phases
+
+
+def crossings(frequency, values, level):
+    """(frequency, fraction, index) where values pass through level, interpolated in log frequency."""
+    found = []
+    for k in range(len(values) - 1):
+        low, high = values[k] - level, values[k + 1] - level
+        if low == high or low * high > 0 or (high == 0 and k + 2 < len(values)):
+            continue
+        fraction = low / (low - high)
+        place = math.exp(math.log(frequency[k]) + fraction * math.log(frequency[k + 1] / frequency[k]))
+        found.append((place, fraction, k))
+    return found
+
+
+def margins(frequency, ratios):
+    """Phase margin in degrees at the worst unity crossing, its frequency in Hz, and the gain margin in dB."""
+    if len(frequency) != len(ratios) or len(ratios) < 2:
+        raise MeasureError("the return ratio and its frequencies do not match")
+    gain_db = [20 * math.log10(abs(value)) if value != 0 else -math.inf for value in ratios]
+    phase = unwrapped_phase_deg(ratios)
+    if not all(map(math.isfinite, gain_db)):
+        raise MeasureError("the return ratio is zero somewhere in the sweep")
+    if abs(phase[0]) > NEGATIVE_FEEDBACK_DEG:
+        raise MeasureError(f"the loop returns at {phase[0]:.0f} deg at the bottom of the sweep, so it is not negative feedback")
+    unity = crossings(frequency, gain_db, 0)
+    if not unity:
+        raise MeasureError(f"the return ratio never crosses 0 dB (it spans {min(gain_db):.1f} to {max(gain_db):.1f} dB)")
+    candidates = []
+    for place, fraction, k in unity:
+        at = phase[k] + fraction * (phase[k + 1] - phase[k])
+        candidates.append((180 - abs(at), place))
+    phase_margin, crossover = min(candidates)
+    magnitude = [abs(value) for value in phase]
+    turns = crossings(frequency, magnitude, 180)
+    if not turns:
+        # The phase stays inside 180 deg over the sweep, so the attenuation at its top stands in.
+        return phase_margin, crossover, -gain_db[-1]
+    gain_margin = min(-(gain_db[k] + fraction * (gain_db[k + 1] - gain_db[k])) for _, fraction, k in turns)
+    return phase_margin, crossover, gain_margin
+
+
+def positive_loop_gain_db(ratios):
+    """Largest |T| in dB of a loop that must be positive feedback at the bottom of the sweep."""
+    if not ratios:
+        raise MeasureError("the return ratio is empty")
+    bottom = abs(math.degrees(cmath.phase(ratios[0])))
+    if bottom < POSITIVE_FEEDBACK_DEG:
+        raise MeasureError(f"the loop returns at {bottom:.0f} deg at the bottom of the sweep, so it is not the positive loop")
+    largest = max(abs(value) for value in ratios)
+    if largest == 0:
+        raise MeasureError("the return ratio is zero")
+    return 20 * math.log10(largest)
+
+
+# DECKS
+def probe_nets(ports, sides, nets):
+    """Port-to-net map for the probed instance, and the deck's forward and return net of each probe."""
+    nets = {port: nets.get(port, port) for port in ports}
+    return nets, {key: (nets[forward], nets[back]) for key, (forward, back) in sides.items()}
+
+
+def lna_deck(header, netlist, probe_file, ports, nets, probes):
+    (forward_p, return_p), (forward_n, return_n) = probes["p"], probes["n"]
+    sinks = "\n".join(f"xsink_{port} {port} {port} 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+                      for port in ("ib_loin", "ib_lat1", "ib_lat2", "ib_drvi", "ib_drvq", "ip_daci", "ip_dacq"))
+    return f"""self-biased inverter loops of the LNA
+.include {header}
+.include {netlist}
+.include {probe_file}
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {{vdd}}
+vlna vdd vdd_lna 0
+venable en 0 {{vdd}}
+xbias en bias_ok ib_lna ib_loin ib_lat1 ib_lat2 ib_drvi ib_drvq ib_mixi ib_mixq ip_daci ip_dacq vdd 0 bias
+vib ib_lna ib_dut 0
+{sinks}
+
+* SOURCE
+* The source has no AC drive, because any other AC source adds its own response to the injection ratios.
+rsource_p rf_p 0 50
+rsource_n rf_n 0 50
+
+* LNA
+{instance("xdut", ports, nets, "lna_probe")}
+xwire_p lna_p 0 cparasitic c=30f
+xwire_n lna_n 0 cparasitic c=30f
+
+* MIXERS WITH LO PARKED
+vlo_p lo_high 0 {{vdd-0.1}}
+vlo_n lo_low 0 {{vdd-0.5}}
+rloi_p lo_high loi_p 1k
+rloi_n lo_low loi_n 1k
+rloq_p lo_high loq_p 1k
+rloq_n lo_low loq_n 1k
+xmix_i lna_p lna_n loi_p loi_n bb_ip bb_in ib_mixi en vdd 0 mixer
+xmix_q lna_p lna_n loq_p loq_n bb_qp bb_qn ib_mixq en vdd 0 mixer
+cbb_ip bb_ip 0 2p
+cbb_in bb_in 0 2p
+cbb_qp bb_qp 0 2p
+cbb_qn bb_qn 0 2p
+
+* LOOP PROBES
+vinject_p {forward_p} {return_p} dc 0 ac 1
+vinject_n {forward_n} {return_n} dc 0 ac 1 180
+iinject_p 0 {forward_p} dc 0 ac 0
+iinject_n 0 {forward_n} dc 0 ac 0 180
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let loops_lna_ma = i(vlna)*1000
+let loops_ib_ua = i(vib)*1e6
+let loops_inverter_ma = @n.xdut.{LNA_FOOTER}.nsg13_lv_nmos[ids]*1000
+echo "loops_lna_ma = $&loops_lna_ma"
+echo "loops_ib_ua = $&loops_ib_ua"
+echo "loops_inverter_ma = $&loops_inverter_ma"
+
+* DIFFERENTIAL
+ac {LNA_SWEEP}
+wrdata lna_dm_voltage.txt v({forward_p}) v({return_p})
+alter @vinject_p[acmag] = 0
+alter @vinject_n[acmag] = 0
+alter @iinject_p[acmag] = 1
+alter @iinject_n[acmag] = 1
+ac {LNA_SWEEP}
+wrdata lna_dm_current.txt i(vinject_p)
+
+* COMMON MODE
+alter @iinject_n[acphase] = 0
+ac {LNA_SWEEP}
+wrdata lna_cm_current.txt i(vinject_p)
+alter @iinject_p[acmag] = 0
+alter @iinject_n[acmag] = 0
+alter @vinject_p[acmag] = 1
+alter @vinject_n[acmag] = 1
+alter @vinject_n[acphase] = 0
+ac {LNA_SWEEP}
+wrdata lna_cm_voltage.txt v({forward_p}) v({return_p})
+.endc
+.end
+"""
+
+
+def bias_deck(header, netlist, probe_file, ports, nets, probes):
+    (forward_core, return_core), (forward_ptat, return_ptat) = probes["core"], probes["ptat"]
+    sinks = "\n".join(f"xsink_{port} {port} {port} 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+                      for port in BIAS_OUTPUTS)
+    return f"""beta multiplier return ratios
+.include {header}
+.include {netlist}
+.include {probe_file}
+
+* SUPPLY AND LOADS
+vsupply vdd 0 {{vdd}}
+venable en 0 {{vdd}}
+{instance("xdut", ports, nets, "bias_probe")}
+vcore_copy ib_sense ib_lna 0
+vptat_copy ip_sense ip_daci 0
+{sinks}
+
+* LOOP PROBES
+vinject_core {forward_core} {return_core} dc 0 ac 1
+iinject_core 0 {forward_core} dc 0 ac 0
+vinject_ptat {forward_ptat} {return_ptat} dc 0 ac 0
+iinject_ptat 0 {forward_ptat} dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let loops_core_ua = i(vcore_copy)*1e6
+let loops_ptat_ua = i(vptat_copy)*1e6
+echo "loops_core_ua = $&loops_core_ua"
+echo "loops_ptat_ua = $&loops_ptat_ua"
+
+* CORE
+ac {BIAS_SWEEP}
+wrdata core_voltage.txt v({forward_core}) v({return_core})
+alter @vinject_core[acmag] = 0
+alter @iinject_core[acmag] = 1
+ac {BIAS_SWEEP}
+wrdata core_current.txt i(vinject_core)
+
+* PTAT LEG
+alter @iinject_core[acmag] = 0
+alter @vinject_ptat[acmag] = 1
+ac {BIAS_SWEEP}
+wrdata ptat_voltage.txt v({forward_ptat}) v({return_ptat})
+alter @vinject_ptat[acmag] = 0
+alter @iinject_ptat[acmag] = 1
+ac {BIAS_SWEEP}
+wrdata ptat_current.txt i(vinject_ptat)
+.endc
+.end
+"""
+
+
+# RUNS
+ERROR = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|no such vector|"
+                   r"unable to open|too (few|many) parameters for subcircuit|is not a valid .* line|^undefined parameter")
+
+
+def run_ngspice(folder, deck_name, text):
+    deck = folder / deck_name
+    deck.write_text(text)
+    log = deck.with_suffix(".log")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT, env=environment)
+    output = log.read_text()
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice exited with {done.returncode} on {deck_name}, see {log}")
+    problem = ERROR.search(output)
+    if problem:
+        line = output[output.rfind("\n", 0, problem.start()) + 1:].split("\n")[0].strip()
+        raise MeasureError(f"ngspice reported '{line[:160]}' on {deck_name}, see {log}")
+    if "Transient op finished" in output:
+        raise MeasureError(f"the operating point of {deck_name} converged only through a transient")
+    return output
+
+
+def return_ratio(folder, stem, forward, back, source):
+    frequency, voltage = read_wrdata(folder / f"{stem}_voltage.txt", [f"v({forward})", f"v({back})"])
+    again, current = read_wrdata(folder / f"{stem}_current.txt", [f"i({source})"])
+    if again != frequency:
+        raise MeasureError(f"the two injection runs of {stem} have different frequencies")
+    if any(abs(forward_value - back_value - 1) > 1e-6 for forward_value, back_value in zip(voltage[f"v({forward})"], voltage[f"v({back})"])):
+        raise MeasureError(f"the voltage run of {stem} does not hold 1 V across the probe")
+    return frequency, double_injection(voltage[f"v({forward})"], voltage[f"v({back})"], current[f"i({source})"])
+
+
+def worst_margin(results):
+    """The mode with the smallest phase margin, and the smallest gain margin of all modes."""
+    if not results:
+        raise MeasureError("no loop was measured")
+    mode = min(results, key=lambda name: results[name][0])
+    phase_margin, crossover, _ = results[mode]
+    gain_margin = min(result[2] for result in results.values())
+    return {"margin_deg": phase_margin, "crossover_mhz": crossover / 1e6, "gain_margin_db": gain_margin, "worst_mode": mode}
+
+
+def measure_lna(folder, header, netlist):
+    text, ports, sides = probe_subckt(netlist.read_text(), "lna", LNA_PROBES)
+    (folder / "lna_probe.sp").write_text(text)
+    nets, probes = probe_nets(ports, sides, LNA_NETS)
+    output = run_ngspice(folder, "loops_lna.sp", lna_deck(header, netlist, folder / "lna_probe.sp", ports, nets, probes))
+    alive = read_values(output, ["loops_lna_ma", "loops_ib_ua", "loops_inverter_ma"])
+    check_window("LNA supply current (mA)", alive["loops_lna_ma"], LNA_SUPPLY_MA)
+    check_window("inverter current (mA)", alive["loops_inverter_ma"], INVERTER_MA)
+    check_window("LNA bias current (uA)", alive["loops_ib_ua"], CORE_COPY_UA)
+    results = {}
+    for mode in ("dm", "cm"):
+        frequency, ratios = return_ratio(folder, f"lna_{mode}", *probes["p"], "vinject_p")
+        results[mode] = margins(frequency, ratios)
+    return worst_margin(results), alive
+
+
+def measure_bias(folder, header, netlist):
+    text, ports, sides = probe_subckt(netlist.read_text(), "bias", BIAS_PROBES)
+    (folder / "bias_probe.sp").write_text(text)
+    nets, probes = probe_nets(ports, sides, BIAS_NETS)
+    output = run_ngspice(folder, "loops_bias.sp", bias_deck(header, netlist, folder / "bias_probe.sp", ports, nets, probes))
+    alive = read_values(output, ["loops_core_ua", "loops_ptat_ua"])
+    check_window("core copy current (uA)", alive["loops_core_ua"], CORE_COPY_UA)
+    check_window("PTAT copy current (uA)", alive["loops_ptat_ua"], PTAT_COPY_UA)
+    figures = {}
+    for stem, name in (("core", "bias_gain_db"), ("ptat", "ptat_gain_db")):
+        frequency, ratios = return_ratio(folder, stem, *probes[stem], f"vinject_{stem}")
+        figures[name] = positive_loop_gain_db(ratios)
+    return figures, alive
+
+
+def spiceinit():
+    """The start-up file that signoff hands its commands."""
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    if folder and Path(folder, ".spiceinit").is_file():
+        return Path(folder, ".spiceinit")
+    raise MeasureError("SPICE_USERINIT_DIR holds no .spiceinit")
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    except KeyError as missing:
+        print(f"loops: {missing} is not set", file=sys.stderr)
+        return 2
+    try:
+        for path in (header, netlist, folder):
+            if not path.exists():
+                raise MeasureError(f"{path} does not exist")
+        start_file = spiceinit()
+        if start_file.resolve() != (folder / ".spiceinit").resolve():
+            shutil.copyfile(start_file, folder / ".spiceinit")
+        lna, lna_alive = measure_lna(folder, header, netlist)
+        bias, bias_alive = measure_bias(folder, header, netlist)
+    except MeasureError as error:
+        print(f"loops: {error}", file=sys.stderr)
+        return 1
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"loops: LNA {lna_alive['loops_lna_ma']:.3g} mA, inverters {lna_alive['loops_inverter_ma']:.3g} mA, "
+          f"{lna_alive['loops_ib_ua']:.3g} uA of bias, "
+          f"core {bias_alive['loops_core_ua']:.3g} uA, PTAT {bias_alive['loops_ptat_ua']:.3g} uA, "
+          f"worst LNA loop {lna['worst_mode']}, {used.ru_utime + used.ru_stime:.1f} CPU s", file=sys.stderr)
+    for name in ("margin_deg", "crossover_mhz", "gain_margin_db"):
+        print(f"{name} = {lna[name]:.4g}")
+    for name in ("bias_gain_db", "ptat_gain_db"):
+        print(f"{name} = {bias[name]:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

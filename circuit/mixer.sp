@@ -1,0 +1,52 @@
+.subckt mixer rf_p rf_n lo_p lo_n bb_p bb_n ib en vdd vss
+
+* ENABLE
+xmpe enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmne enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+* TRANSCONDUCTOR REPLICA
+xmref replica ib vss vss sg13_lv_nmos w=3.5u l=0.4u ng=1 as=1.015p ad=1.015p ps=7.58u pd=7.58u   $ 10 uA, a finger widened for the lower replica drain voltage
+xmrepsw ib vsw replica vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u   $ one switch finger, so the replica drain sits where the transconductor drains do
+xmoff ib enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xcgm ib vss cap_cmim w=12u l=12u
+
+* SWITCH GATE LEVEL
+xmcopy mirror ib vss vss sg13_lv_nmos w=3u l=0.4u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xmpd mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.87p ad=0.87p ps=6.87u pd=6.87u
+xmpoff mirror en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmpsw vsw mirror vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.87p ad=0.87p ps=6.87u pd=6.87u
+xrshift vsw vstack vss rppd w=0.5u l=31u b=0   $ 16 kohm, puts the switch gates 0.16 V above a transconductor Vgs
+xmstack vstack vstack vss vss sg13_lv_nmos w=3u l=0.4u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xcsw vsw vss cap_cmim w=12u l=12u   $ holds the switch gate level against LO feedthrough
+
+* TRANSCONDUCTOR
+xcrp rf_p gp cap_cmim w=14u l=14u   $ 300 fF, 8 % loss into the gate
+xcrn rf_n gn cap_cmim w=14u l=14u
+xrgp ib gp vss rppd w=0.5u l=77u b=0   $ 40 kohm, far above the gate reactance at 1.84 GHz
+xrgn ib gn vss rppd w=0.5u l=77u b=0
+xmgp xp gp vss vss sg13_lv_nmos w=15u l=0.4u ng=5 as=2.61p ad=2.61p ps=19.74u pd=19.74u   $ 50 uA at gm/Id 16
+xmgn xn gn vss vss sg13_lv_nmos w=15u l=0.4u ng=5 as=2.61p ad=2.61p ps=19.74u pd=19.74u
+
+* SWITCH GATES
+xclp lo_p sp cap_cmim w=10u l=10u   $ 150 fF against about 20 fF of gate and wire
+xcln lo_n sn cap_cmim w=10u l=10u
+xrsp vsw sp vss rppd w=0.5u l=23u b=0   $ 12 kohm and 2 ns, so the gate level settles a few ns after the LO starts
+xrsn vsw sn vss rppd w=0.5u l=23u b=0
+xwsp sp vss cparasitic c=5f
+xwsn sn vss cparasitic c=5f
+
+* SWITCHES
+xms1 bb_p sp xp vss sg13_lv_nmos w=8u l=0.25u ng=2 as=1.74p ad=1.74p ps=12.87u pd=12.87u   $ long enough that length spread stays out of the parked offset
+xms2 bb_n sn xp vss sg13_lv_nmos w=8u l=0.25u ng=2 as=1.74p ad=1.74p ps=12.87u pd=12.87u
+xms3 bb_p sn xn vss sg13_lv_nmos w=8u l=0.25u ng=2 as=1.74p ad=1.74p ps=12.87u pd=12.87u
+xms4 bb_n sp xn vss sg13_lv_nmos w=8u l=0.25u ng=2 as=1.74p ad=1.74p ps=12.87u pd=12.87u
+
+* LOAD
+xrlp vdd bb_p vss rppd w=1u l=23.1u b=0   $ 6 kohm, 0.3 V drop at 50 uA
+xrln vdd bb_n vss rppd w=1u l=23.1u b=0
+* Plates alternate in direction so both outputs see the same bottom-plate load.
+xcp1 bb_p bb_n cap_cmim w=73u l=73u   $ four plates of 8 pF, 400 kHz with the loads and the 2 pF pins
+xcp2 bb_n bb_p cap_cmim w=73u l=73u
+xcp3 bb_p bb_n cap_cmim w=73u l=73u
+xcp4 bb_n bb_p cap_cmim w=73u l=73u
+.ends

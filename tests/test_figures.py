@@ -1,0 +1,123 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import figures  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def offset_lines(i_p, i_n, r_p, r_n, tag="after"):
+    return [
+        f"i_ip_{tag} = {i_p}", f"i_in_{tag} = {i_n}", f"r_ip = {r_p}", f"r_in = {r_n}",
+        f"i_qp_{tag} = 50e-6", f"i_qn_{tag} = 50e-6", "r_qp = 6000", "r_qn = 6000",
+    ]
+
+
+# OFFSET FROM A KNOWN MISMATCHED PAIR
+def test_equal_currents_unequal_loads():
+    # 50 uA into 6000 and 6060 ohm: bb_p sits 3 mV above bb_n
+    result = figures.offsets(figures.read_figures(offset_lines(50e-6, 50e-6, 6000, 6060)), ["after"])
+    assert result["offset_i_after_signed_mv"] == pytest.approx(3.0, rel=1e-9)
+    assert result["offset_after_mv"] == pytest.approx(3.0, rel=1e-9)
+
+
+def test_sign_follows_the_pair_both_ways():
+    forward = figures.offsets(figures.read_figures(offset_lines(51e-6, 50e-6, 6000, 6000)), ["after"])
+    reverse = figures.offsets(figures.read_figures(offset_lines(50e-6, 51e-6, 6000, 6000)), ["after"])
+    assert forward["offset_i_after_signed_mv"] == pytest.approx(-6.0, rel=1e-9)
+    assert reverse["offset_i_after_signed_mv"] == pytest.approx(6.0, rel=1e-9)
+    assert forward["offset_after_mv"] == reverse["offset_after_mv"] == pytest.approx(6.0, rel=1e-9)
+
+
+def test_worst_channel_in_both_orders():
+    lines = offset_lines(50e-6, 50.5e-6, 6000, 6000) + ["i_qp_after = 52e-6", "i_qn_after = 50e-6"]
+    assert figures.offsets(figures.read_figures(lines), ["after"])["offset_after_mv"] == pytest.approx(12.0)
+    lines = offset_lines(52e-6, 50e-6, 6000, 6000) + ["i_qp_after = 50e-6", "i_qn_after = 50.5e-6"]
+    assert figures.offsets(figures.read_figures(lines), ["after"])["offset_after_mv"] == pytest.approx(12.0)
+
+
+def test_missing_current_fails():
+    lines = [line for line in offset_lines(50e-6, 50e-6, 6000, 6000) if not line.startswith("i_in")]
+    with pytest.raises(figures.MeasureError):
+        figures.offsets(figures.read_figures(lines), ["after"])
+
+
+def test_garbled_value_fails():
+    lines = offset_lines(50e-6, 50e-6, 6000, 6000)
+    lines[1] = "i_in_after = 5o.0e-6"
+    with pytest.raises(figures.MeasureError):
+        figures.offsets(figures.read_figures(lines), ["after"])
+
+
+def test_nonpositive_resistance_fails():
+    with pytest.raises(figures.MeasureError):
+        figures.offsets(figures.read_figures(offset_lines(50e-6, 50e-6, 0, 6000)), ["after"])
+
+
+# CONVERSION GAIN
+def gain_lines(swing_i0, swing_q0, swing_i90, swing_q90, rf_peak=1e-3):
+    lines = [f"rf_peak_v = {rf_peak}"]
+    for channel in "iq":
+        lines += [f"r_{channel}p = 5000", f"r_{channel}n = 5000"]
+        lines += [f"i_{channel}p_quiet = 60e-6", f"i_{channel}n_quiet = 60e-6"]
+    for channel, phase, swing in (("i", "0", swing_i0), ("q", "0", swing_q0), ("i", "90", swing_i90), ("q", "90", swing_q90)):
+        # a swing of +s volts: bb_p rises s/2 and bb_n falls s/2
+        delta = swing / 2 / 5000
+        lines += [f"i_{channel}p_rf{phase} = {60e-6 - delta}", f"i_{channel}n_rf{phase} = {60e-6 + delta}"]
+    return lines
+
+
+def test_gain_combines_i_and_q_in_quadrature():
+    # 30 mV on I and 40 mV on Q from 1 mV peak: 50 mV, 34 dB
+    result = figures.conversion_gain(figures.read_figures(gain_lines(0.030, 0.040, -0.040, 0.030)))
+    assert result["gain_db"] == pytest.approx(20 * math.log10(50), abs=1e-6)
+    assert result["iq_mismatch_db"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_gain_sign_of_swing_does_not_matter():
+    result = figures.conversion_gain(figures.read_figures(gain_lines(-0.030, -0.040, 0.040, -0.030)))
+    assert result["gain_db"] == pytest.approx(20 * math.log10(50), abs=1e-6)
+
+
+def test_iq_mismatch_in_both_orders():
+    larger_i = figures.conversion_gain(figures.read_figures(gain_lines(0.050, 0.0, 0.0, 0.025)))
+    larger_q = figures.conversion_gain(figures.read_figures(gain_lines(0.025, 0.0, 0.0, 0.050)))
+    assert larger_i["iq_mismatch_db"] == pytest.approx(20 * math.log10(2), abs=1e-6)
+    assert larger_q["iq_mismatch_db"] == pytest.approx(20 * math.log10(2), abs=1e-6)
+    assert larger_i["gain_i_db"] == pytest.approx(larger_q["gain_q_db"], abs=1e-9)
+
+
+def test_dead_receiver_fails():
+    with pytest.raises(figures.MeasureError):
+        figures.conversion_gain(figures.read_figures(gain_lines(0.0, 0.0, 0.0, 0.0)))
+
+
+# COMMAND LINE ON A BENCH LOG
+def run(*args):
+    return subprocess.run([sys.executable, str(ROOT / "bench" / "figures.py"), *args], capture_output=True, text=True)
+
+
+def test_command_reads_a_log_case():
+    done = run("offset", "before", "after", "--log", str(CASES / "offset_log.txt"))
+    assert done.returncode == 0, done.stderr
+    printed = figures.read_figures(done.stdout.splitlines())
+    assert printed["offset_before_mv"] == pytest.approx(24.0, rel=1e-6)
+    assert printed["offset_after_mv"] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_command_fails_on_a_truncated_log():
+    done = run("offset", "after", "--log", str(CASES / "offset_log_truncated.txt"))
+    assert done.returncode != 0
+    assert "offset_after_mv" not in done.stdout
+
+
+def test_command_fails_without_a_log(tmp_path):
+    done = run("gain", "--log", str(tmp_path / "absent.log"))
+    assert done.returncode != 0
