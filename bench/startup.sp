@@ -8,7 +8,7 @@ startup: whole receiver from enable, calibration on transistors with the LO park
 
 .control
 set num_threads=1
-save v(vdd) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(cal_done) i(vsupply) v(xdut.rnd_int) v(xdut.bias_ok)
+save v(vdd) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(cal_done) i(vsupply) v(xdut.rnd_int) v(xdut.bias_ok) v(xdut.strobe_int)
 save v(code_i5) v(code_i4) v(code_i3) v(code_i2) v(code_i1) v(code_i0)
 save v(code_q5) v(code_q4) v(code_q3) v(code_q2) v(code_q1) v(code_q0)
 
@@ -50,6 +50,8 @@ let code_q = 32*(v(code_q5) gt half) + 16*(v(code_q4) gt half) + 8*(v(code_q3) g
 meas tran t_bias_ok when v(xdut.bias_ok)=$&half rise=1
 meas tran t_search when v(xdut.rnd_int)=$&half rise=1
 meas tran t_cal_done when v(cal_done)=$&half rise=1
+meas tran t_strobe when v(xdut.strobe_int)=$&half rise=1
+meas tran t_strobe_fall when v(xdut.strobe_int)=$&half fall=1
 let before_from = t_search - 2.5u
 let before_to = t_search - 0.5u
 let after_from = t_cal_done + 3u
@@ -57,6 +59,9 @@ let after_to = t_cal_done + 5u
 let bias_ok_us = 1e6*t_bias_ok
 let search_us = 1e6*t_search
 let cal_done_us = 1e6*t_cal_done
+let strobe_after_trial_us = 1e6*(t_strobe - t_search)
+let strobe_high_us = 1e6*(t_strobe_fall - t_strobe)
+let search_to_done_us = 1e6*(t_cal_done - t_search)
 
 * ALIVE
 meas tran idd_before avg i(vsupply) from=$&before_from to=$&before_to
@@ -96,6 +101,7 @@ let r_qn = (supply - v_qn_before)/i_qn_before
 
 if alive
   print idd_ma bias_ok_us search_us cal_done_us code_i_final code_q_final
+  print strobe_after_trial_us strobe_high_us search_to_done_us
   print i_ip_before i_in_before i_qp_before i_qn_before i_ip_after i_in_after i_qp_after i_qn_after
   print r_ip r_in r_qp r_qn
   let voltage_i_after_mv = 1e3*(v_ip_after - v_in_after)

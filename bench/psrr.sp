@@ -1,0 +1,168 @@
+psrr: differential output per unit of 100 kHz supply ripple, LO parked and LO running
+
+.param vdd=1.2
+.param enable_at=0 lo_run=1 lo_freq=3.68g rf_emf=0 rf_phase=0 clock_run=0
+.include bench/harness.sp
+.csparam supply={vdd}
+.csparam lo_freq={lo_freq}
+
+* LOGIC HELD IN RESET
+* The clock is held low, so the logic only holds its reset outputs: mid-scale codes, rnd, strobe and
+* cal_done low. A constant table stands in for it, because the co-simulated logic runs once in a
+* process and this deck needs two transients.
+.model cal_core d_genlut(table_values="111111111111111111111111111111110000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000111111111111111111111111111111110000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000")
+
+* DIVIDER HOLD FOR THE .AC
+* The operating point needs gmin stepping, which drops any nodeset and leaves the parked divider
+* balanced. 2 kohm to ground pulls div_in far enough that no balanced solution is left, even with
+* mismatch. It is raised to 1 Tohm before the transients, where the running LO starts the divider.
+rhold xdut.div_in 0 2k
+
+.control
+set num_threads=1
+let lo_period = 1/lo_freq
+
+* WINDOW
+* The window starts 13 ns after the LO does. At ss_cold a 6 ns wait left a start-up residue that
+* differed between the two supply levels and read as a rejection of -27 dB.
+let from = 48*lo_period
+let to = 56*lo_period
+let stop = to + 10e-12
+let step = 10e-3
+
+* RESULTS KEPT ACROSS THE RUNS
+let alive = 1
+let h_ac_i = 0
+let h_ac_q = 0
+let output_i_low = 0
+let output_q_low = 0
+let output_i_high = 0
+let output_q_high = 0
+let supply_low = supply - step
+let supply_high = supply + step
+
+* LO PARKED
+* The operating point sees the LO source at its first level, p low and n high.
+alter @vsupply[acmag] = 1
+op
+
+* ALIVE WITH THE LO PARKED
+let i_ip = @n.xdut.xmix_i.xms1.nsg13_lv_nmos[ids] + @n.xdut.xmix_i.xms3.nsg13_lv_nmos[ids]
+let i_ip = i_ip + @n.xdut.xdac_i.xsteer5_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer4_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer3_p.nsg13_lv_nmos[ids]
+let i_ip = i_ip + @n.xdut.xdac_i.xsteer2_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer1_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer0_p.nsg13_lv_nmos[ids]
+let i_in = @n.xdut.xmix_i.xms2.nsg13_lv_nmos[ids] + @n.xdut.xmix_i.xms4.nsg13_lv_nmos[ids]
+let i_in = i_in + @n.xdut.xdac_i.xsteer5_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer4_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer3_n.nsg13_lv_nmos[ids]
+let i_in = i_in + @n.xdut.xdac_i.xsteer2_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer1_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer0_n.nsg13_lv_nmos[ids]
+let i_in = i_in + @n.xdut.xdac_i.xsteer_rnd_n.nsg13_lv_nmos[ids]
+let i_qp = @n.xdut.xmix_q.xms1.nsg13_lv_nmos[ids] + @n.xdut.xmix_q.xms3.nsg13_lv_nmos[ids]
+let i_qp = i_qp + @n.xdut.xdac_q.xsteer5_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer4_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer3_p.nsg13_lv_nmos[ids]
+let i_qp = i_qp + @n.xdut.xdac_q.xsteer2_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer1_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer0_p.nsg13_lv_nmos[ids]
+let i_qn = @n.xdut.xmix_q.xms2.nsg13_lv_nmos[ids] + @n.xdut.xmix_q.xms4.nsg13_lv_nmos[ids]
+let i_qn = i_qn + @n.xdut.xdac_q.xsteer5_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer4_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer3_n.nsg13_lv_nmos[ids]
+let i_qn = i_qn + @n.xdut.xdac_q.xsteer2_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer1_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer0_n.nsg13_lv_nmos[ids]
+let i_qn = i_qn + @n.xdut.xdac_q.xsteer_rnd_n.nsg13_lv_nmos[ids]
+let bias_ua = 1e6*@n.xdut.xbias.xcore_n1.nsg13_lv_nmos[ids]
+let parked_i = abs(v(xdut.div_ip) - v(xdut.div_in))
+let parked_q = abs(v(xdut.div_qp) - v(xdut.div_qn))
+let mixer_i = i_ip + i_in
+let mixer_q = i_qp + i_qn
+let alive = (bias_ua gt 5) and (parked_i gt 0.2) and (parked_q gt 0.2)
+let alive = alive and (mixer_i gt 60u) and (mixer_i lt 200u) and (mixer_q gt 60u) and (mixer_q lt 200u)
+if alive eq 0
+  echo "parked receiver not alive: bias $&bias_ua uA, divider $&parked_i $&parked_q V, mixer currents $&mixer_i $&mixer_q"
+end
+
+* RIPPLE AT 100 KHZ
+ac lin 1 100k 100k
+let h_ac_i = mag(v(bb_ip) - v(bb_in))
+let h_ac_q = mag(v(bb_qp) - v(bb_qn))
+alter rhold = 1e12
+
+* SAVED VECTORS
+save v(vdd) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n)
+save @n.xdut.xbias.xcore_n1.nsg13_lv_nmos[ids]
+save @n.xdut.xmix_i.xms1.nsg13_lv_nmos[ids] @n.xdut.xmix_i.xms3.nsg13_lv_nmos[ids]
+save @n.xdut.xdac_i.xsteer5_p.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer4_p.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer3_p.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer2_p.nsg13_lv_nmos[ids]
+save @n.xdut.xdac_i.xsteer1_p.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer0_p.nsg13_lv_nmos[ids]
+save @n.xdut.xmix_i.xms2.nsg13_lv_nmos[ids] @n.xdut.xmix_i.xms4.nsg13_lv_nmos[ids]
+save @n.xdut.xdac_i.xsteer5_n.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer4_n.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer3_n.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer2_n.nsg13_lv_nmos[ids]
+save @n.xdut.xdac_i.xsteer1_n.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer0_n.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer_rnd_n.nsg13_lv_nmos[ids]
+save @n.xdut.xmix_q.xms1.nsg13_lv_nmos[ids] @n.xdut.xmix_q.xms3.nsg13_lv_nmos[ids]
+save @n.xdut.xdac_q.xsteer5_p.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer4_p.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer3_p.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer2_p.nsg13_lv_nmos[ids]
+save @n.xdut.xdac_q.xsteer1_p.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer0_p.nsg13_lv_nmos[ids]
+save @n.xdut.xmix_q.xms2.nsg13_lv_nmos[ids] @n.xdut.xmix_q.xms4.nsg13_lv_nmos[ids]
+save @n.xdut.xdac_q.xsteer5_n.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer4_n.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer3_n.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer2_n.nsg13_lv_nmos[ids]
+save @n.xdut.xdac_q.xsteer1_n.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer0_n.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer_rnd_n.nsg13_lv_nmos[ids]
+
+* LO RUNNING AT BOTH SUPPLY LEVELS
+* Each side's drop is its own current times its own resistance, read at this run's operating point.
+foreach level low high
+  let level_dc = supply_$level
+  alter vsupply dc = $&level_dc
+  tran 1p $&stop 0 4p
+
+  * LOAD-NODE CURRENTS
+  let i_ip = @n.xdut.xmix_i.xms1.nsg13_lv_nmos[ids] + @n.xdut.xmix_i.xms3.nsg13_lv_nmos[ids]
+  let i_ip = i_ip + @n.xdut.xdac_i.xsteer5_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer4_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer3_p.nsg13_lv_nmos[ids]
+  let i_ip = i_ip + @n.xdut.xdac_i.xsteer2_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer1_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer0_p.nsg13_lv_nmos[ids]
+  let i_in = @n.xdut.xmix_i.xms2.nsg13_lv_nmos[ids] + @n.xdut.xmix_i.xms4.nsg13_lv_nmos[ids]
+  let i_in = i_in + @n.xdut.xdac_i.xsteer5_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer4_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer3_n.nsg13_lv_nmos[ids]
+  let i_in = i_in + @n.xdut.xdac_i.xsteer2_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer1_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer0_n.nsg13_lv_nmos[ids]
+  let i_in = i_in + @n.xdut.xdac_i.xsteer_rnd_n.nsg13_lv_nmos[ids]
+  let i_qp = @n.xdut.xmix_q.xms1.nsg13_lv_nmos[ids] + @n.xdut.xmix_q.xms3.nsg13_lv_nmos[ids]
+  let i_qp = i_qp + @n.xdut.xdac_q.xsteer5_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer4_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer3_p.nsg13_lv_nmos[ids]
+  let i_qp = i_qp + @n.xdut.xdac_q.xsteer2_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer1_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer0_p.nsg13_lv_nmos[ids]
+  let i_qn = @n.xdut.xmix_q.xms2.nsg13_lv_nmos[ids] + @n.xdut.xmix_q.xms4.nsg13_lv_nmos[ids]
+  let i_qn = i_qn + @n.xdut.xdac_q.xsteer5_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer4_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer3_n.nsg13_lv_nmos[ids]
+  let i_qn = i_qn + @n.xdut.xdac_q.xsteer2_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer1_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer0_n.nsg13_lv_nmos[ids]
+  let i_qn = i_qn + @n.xdut.xdac_q.xsteer_rnd_n.nsg13_lv_nmos[ids]
+  let level_supply = v(vdd)[0]
+  let r_ip = (level_supply - v(bb_ip)[0])/i_ip[0]
+  let r_in = (level_supply - v(bb_in)[0])/i_in[0]
+  let r_qp = (level_supply - v(bb_qp)[0])/i_qp[0]
+  let r_qn = (level_supply - v(bb_qn)[0])/i_qn[0]
+  meas tran current_ip avg i_ip from=$&from to=$&to
+  meas tran current_in avg i_in from=$&from to=$&to
+  meas tran current_qp avg i_qp from=$&from to=$&to
+  meas tran current_qn avg i_qn from=$&from to=$&to
+  let output_i_$level = current_in*r_in - current_ip*r_ip
+  let output_q_$level = current_qn*r_qn - current_qp*r_qp
+
+  * ALIVE
+  * A failed meas keeps the value that its name held, so every crossing starts at zero.
+  let bias_ua = 1e6*@n.xdut.xbias.xcore_n1.nsg13_lv_nmos[ids][0]
+  let mixer_i = current_ip + current_in
+  let mixer_q = current_qp + current_qn
+  let drive_i = v(xdut.loi_p) - v(xdut.loi_n)
+  let drive_q = v(xdut.loq_p) - v(xdut.loq_n)
+  let first_i = 0
+  let last_i = 0
+  let first_q = 0
+  let last_q = 0
+  meas tran first_i when drive_i=0 cross=1 from=$&from
+  meas tran last_i when drive_i=0 cross=8 from=$&from
+  meas tran first_q when drive_q=0 cross=1 from=$&from
+  meas tran last_q when drive_q=0 cross=8 from=$&from
+  let toggle_i = abs((last_i - first_i)/(7*lo_period) - 1) lt 0.05
+  let toggle_q = abs((last_q - first_q)/(7*lo_period) - 1) lt 0.05
+  let level_alive = (bias_ua gt 5) and toggle_i and toggle_q
+  let level_alive = level_alive and (mixer_i gt 60u) and (mixer_i lt 200u) and (mixer_q gt 60u) and (mixer_q lt 200u)
+  if level_alive eq 0
+    echo "receiver at the $level supply not alive: bias $&bias_ua uA, divider toggling $&toggle_i $&toggle_q, mixer currents $&mixer_i $&mixer_q"
+  end
+  let alive = alive and level_alive
+end
+
+* FIGURES
+let running_i = abs(output_i_high - output_i_low)/(2*step)
+let running_q = abs(output_q_high - output_q_low)/(2*step)
+let psrr_ac_db = 20*log10(max(h_ac_i, h_ac_q))
+let psrr_running_db = 20*log10(max(running_i, running_q))
+let psrr_db = 20*log10(max(h_ac_i + running_i, h_ac_q + running_q))
+if alive
+  print psrr_ac_db psrr_running_db psrr_db
+else
+  echo "no supply rejection figures: receiver not alive"
+end
+.endc
+.end

@@ -2,6 +2,8 @@
 
 azofrontend is an inductorless zero-IF receive front end for the LTE band 3 downlink (1805 to 1880 MHz, 200 kHz channel) on IHP SG13G2, for the NB-IoT modem of a wearable. A capacitor cross-coupled common-gate LNA with a self-biased inverter stage drives I and Q Gilbert mixers. The LO enters at twice the carrier and a CML divide-by-two makes the quadrature phases. Each mixer has rppd loads and a MIM capacitor that set the 400 kHz baseband pole, and a 6-bit current DAC that trims the baseband offset. At enable the bias starts, then a successive-approximation loop with one StrongARM comparator per channel calibrates the offset once, and the codes hold until the next enable.
 
+The LNA follows the two-stage topology of *Narrow-Band IoT Receiver and Ultra Wide-Band Transmitter* (N. S. Patil, IIT Madras, 2022), chapter 3: a capacitor cross-coupled stage, which gives Gm_eff = (1 + A) gm and a noise factor near 1 + gamma/2 without an inductor, then a self-biased CMOS inverter. Here the first stage is common-gate, biased through rppd resistors.
+
 The blocks are hand-written SPICE subcircuits on sg13_lv MOS, rppd and cap_cmim (circuit/), and the calibration logic is synthesisable SystemVerilog (rtl/). The logic runs inside the transistor simulations through ngspice's d_cosim and Icarus Verilog, with kit standard cells on both sides of the bridges.
 
 ```
@@ -18,22 +20,29 @@ The blocks are hand-written SPICE subcircuits on sg13_lv MOS, rppd and cap_cmim 
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from the run named beside it, `signoff sim signoff/azofrontend.toml BENCH --corner CORNER`. Where a row is not met or its bench is not built, it stands on signoff/pending with its reason and best figure.
+Every figure below is from the schematic, because no block is drawn yet, and from one `signoff run signoff/azofrontend.toml` of this commit (the same figures come from `signoff sim signoff/azofrontend.toml BENCH --corner CORNER`). The specification takes nf, s11 and gain from the extracted LNA, so for those three rows these are schematic figures only. A row that is not met, or whose bench or part is not built, stands on signoff/pending with its reason and best figure.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| LNA noise figure at 1.84 GHz | 4.5 dB max (extracted) | 3.21 dB | 3.97 dB | 3.75 dB | 2.81 dB | lna_noise |
+| LNA noise figure at 1.84 GHz | 4.5 dB max | 3.21 dB | 3.97 dB | 3.75 dB | 2.81 dB | lna_noise |
 | S11, 1805 to 1880 MHz | -10 dB max | -13.4 dB | -11.8 dB | -12.6 dB | -13.6 dB | lna_match |
+| Conversion gain at zero IF | 28 dB min | 32.7 dB | 28.9 dB | **24.8 dB** | 34.3 dB | gain |
+| I/Q gain mismatch (stretch) | 0.5 dB max | 0.007 dB | 0.025 dB | 0.11 dB | 0.026 dB | gain |
+| Baseband pole, switches steered | 280 to 520 kHz | 406 kHz | 335 kHz | 339 kHz | 500 kHz | gain |
+| Supply power, LO running | 12 mW max at tt | 8.18 mW | 5.71 mW | 3.61 mW | 12.8 mW | gain |
+| Supply rejection at 100 kHz, worst of 3 seeds | -30 dB max | -44.6 dB | -42.1 dB | -39.3 dB | -46.0 dB | psrr |
 | Offset after trim, startup, LO parked, 2 seeds | 8 mV max | 1.50, 1.01 mV | | | | startup |
 | Offset before trim, startup, LO parked, 2 seeds | | 5.24, 7.59 mV | | | | startup |
-| Offset before trim, LO running, 2 seeds | | 5.40, 5.60 mV | | | | trim |
+| Offset before trim, LO running, worst of 2 seeds | | 5.60 mV | 8.63 mV | 6.41 mV | 3.94 mV | trim |
 | Bias settling from enable or a supply ramp | 4 us max | 1.70 us | 2.23 us | 1.94 us | 1.30 us | bias_start |
-| Beta multiplier loop gain | -3 dB max | -6.0 dB | -5.9 dB | -6.1 dB | -6.2 dB | loops |
+| Beta multiplier loop gain | -3 dB max | -6.0 dB | -5.8 dB | -6.1 dB | -6.2 dB | loops |
 | Inverter stage phase margin | 45 deg min | 96.9 deg | 95.8 deg | 94.5 deg | 97.2 deg | loops |
 | Supply at cal_done after a 1 V/ms ramp and the enable pulse | 1.08 V min | 1.32 V | | | | power_up |
 | Codes held through a 1.32 V to 1.08 V step | 1 | 1 | | | | power_up |
 
-The LNA figures at ss_hot, ss_cold and ff_cold come from the same benches run at those corners. The startup run calibrates both channels on transistors with the LO parked. Its search starts 17.0 us after enable, and cal_done rises at 41.0 us.
+The gain misses its row at ss_cold. There the constant-gm bias gives 6.9 uA instead of 10 uA, so the mixers run at 36 uA a side and the LNA's self-biased inverters carry 0.21 mA at 1.08 V. Power is a row at tt only, and the ff_cold figure is shown for reference.
+
+The startup run calibrates both channels on transistors with the LO parked. Its search starts 17.0 us after enable, each comparator strobe comes 3 us after its trial bit, and cal_done rises at 41.0 us. The trim row needs the codes that the model's calibration finds, so only the offset before trim is measured there yet.
 
 ## Ports
 
@@ -68,13 +77,15 @@ The project needs these tools: ngspice 45 with d_cosim and Icarus support, Icaru
 
 ## CPU time
 
-The architecture's budget for CI simulations is 200 CPU-minutes. Times below are CPU time of one `signoff sim` at tt, all its samples included.
+The architecture's budget for CI simulations is 200 CPU-minutes. The whole `signoff run` of this commit took 62.6 CPU-minutes (10.7 minutes on 8 cores). The times per run at tt below are CPU time measured with `signoff sim`.
 
-| Bench | CPU at tt |
-|---|---|
-| startup (2 seeds) | 3.2 min |
-| trim (2 seeds) | 2.8 min |
-| power_up | 3.1 min |
-| bias_start | 9 s |
-| loops | 4 s |
-| lna_noise, lna_match | 2 s each |
+| Bench | Runs in signoff | CPU per run at tt |
+|---|---|---|
+| psrr | 12 (4 corners, 3 seeds) | 139 s |
+| gain | 4 | 146 s |
+| trim | 8 (4 corners, 2 seeds) | 84 s |
+| startup | 2 (tt, 2 seeds) | 95 s |
+| power_up | 1 | 188 s |
+| bias_start | 4 | 9 s |
+| loops | 4 | 4 s |
+| lna_noise, lna_match | 4 each | 1 s |

@@ -36,6 +36,14 @@ Each entry is a failure met while the first transistor cut was built, with its c
 
 ## Receiver and logic
 
+- **Gain 24.8 dB at ss_cold, below the 28 dB row.** The constant-gm core gives 6.9 uA instead of 10 uA at -20 C, so the mixers run at 36 uA a side, and the self-biased inverters of the LNA carry 0.21 mA in all at 1.08 V. Not fixed in this cut; the row stands on the pending list.
+
 - **Search biased high instead of rounding.** The rounding unit first sank from out_p. The search keeps a bit while the trial residual is positive, so the final residual lay between one and three units above zero (2.5 mV after trim on one startup seed). The unit now sinks from out_n, which leaves the residual within half a step.
 - **Clock counted twice in d_cosim.** The receive bridge had a dead band, so Icarus saw 0, x, 1 on every rising clock edge, which is two rising edges. The search ran in 12 us instead of 24 us. The bridge has one threshold now.
+- **Co-simulated logic runs once a process.** An .op or .ac before the transient used up the Icarus instance, so the transient saw codes 000000 (13.4 uA of DAC current on one side, about 80 mV of false offset) or failed on mismatched input counts. trim runs one transient and takes the load resistances from its first point, with the real logic held in reset. gain and psrr need an .ac too, so a constant table of the reset state stands in for the logic there, with the clock held low.
+- **Logic left unknown with enable high from the start.** Without an edge on enable the registers never reset in Icarus. The LO-running benches load the logic built with HOLD_RESET, whose wrapper drives enable from unknown to low at 1 ns.
+- **Divider balanced at the receiver's operating point.** gmin stepping drops the nodeset, so the parked divider came out balanced. psrr holds it with 2 kohm to ground during its .ac only. With the LO running the divider starts on its own, and gain and trim check that it toggles.
+- **False psrr miss at ss_cold.** With a 6 ns wait, one seed read -26.4 dB because a start-up residue in the LO path differed between the two supply levels. The windows now start 48 LO periods (13 ns) after the LO starts, and the seed reads -39.2 dB.
+- **Loop margin read from a driven RF port.** A first margin deck kept the 1 V AC source at the RF input, which gave 66 deg. With the source quiet the margin is 98 deg, which the loops bench reproduces.
+- **Phase margin arithmetic accepted a loop of the wrong sign.** 180 deg minus the absolute phase gave 127 deg for positive feedback. The loops bench now requires the phase at the bottom of the sweep to be near 0 deg for the LNA and near 180 deg for the bias loops.
 - **Parked LO pulse slowed every run.** A flat pulse source still puts a breakpoint at each of its edges, which held the time step near 15 ps through the whole 47 us startup run. The parked LO pulse gets a one-second period.
