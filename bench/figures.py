@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""Baseband figures from the load-node currents that a bench prints.
-
-Every output side is a load resistor to vdd, so a side's voltage drop is its own resistance times the
-current that the switches and the DAC draw from that node. The benches print the currents averaged
-over whole LO periods and each side's resistance from the same run's operating point; this script
-turns them into offsets and gain and prints them as `name = value` lines for signoff.
-"""
-
 import argparse
 import math
 import os
@@ -50,7 +42,7 @@ def side_drop(current, resistance):
 
 
 def differential(i_p, i_n, r_p, r_n):
-    """V(bb_p) - V(bb_n) in volts: each side sits its own I R below vdd."""
+    """V(bb_p) - V(bb_n) in volts. Each side sits its own current times its own resistance below vdd."""
     return side_drop(i_n, r_n) - side_drop(i_p, r_p)
 
 

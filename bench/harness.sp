@@ -1,7 +1,5 @@
-* Whole-receiver surroundings shared by the receiver benches. A bench sets these parameters first:
-* enable_at (s), lo_run (1: LO at lo_freq, 0: parked), rf_emf (differential source EMF, V peak),
-* rf_phase (deg, against the LO source), clock_run (1: cal_clk at 500 kHz, 0: held low), and defines
-* the d_cosim model cal_core, whose path only the deck can name.
+* The including deck sets enable_at, lo_run, lo_freq, rf_emf, rf_phase and clock_run first, and
+* defines the logic model cal_core, whose path only the deck can name.
 
 .include circuit/divider.sp
 .include circuit/azofrontend.sp

@@ -57,6 +57,8 @@ The startup run calibrates both channels on transistors with the LO parked. Its 
 | code_i[5:0], code_q[5:0] | output | offset DAC codes, offset binary, 100000 before calibration |
 | vdd, vss | supply | one 1.2 V supply, 1.08 to 1.32 V, shared with the modem's logic |
 
+The comparators draw no static current and are clocked only during the search, so they are idle whenever the logic is in reset. Every other block has its own power-down switch.
+
 Enable must stay low until vdd has reached 1.08 V. The bias and bias_ok come up near 0.6 V, so a calibration that starts during a slow ramp finishes below the supply range. After a ramp with enable held high, the modem must pulse enable low once vdd is in range. bias_ok only starts the logic's initial wait, and a supply step after calibration does not disturb the codes.
 
 ## Calibration sequence
@@ -73,11 +75,11 @@ The project needs these tools: ngspice 45 with d_cosim and Icarus support, Icaru
 | `make test` | the tests of the measurement code and the loop arithmetic |
 | `make sim BENCH=gain CORNER=ss_hot` | one bench at one corner |
 | `make signoff` | `signoff run` on the whole configuration |
-| `bash .ci/run` | what CI runs: build, tests, signoff on every configuration, then the pending list |
+| `bash .ci/run` | what CI runs: build, tests, signoff on every configuration, then the pending list; it fails on SIGNOFF FAIL or ERROR |
 
 ## CPU time
 
-The architecture's budget for CI simulations is 200 CPU-minutes. The whole `signoff run` of this commit took 62.6 CPU-minutes (10.7 minutes on 8 cores). The times per run at tt below are CPU time measured with `signoff sim`.
+The architecture's budget for CI simulations is 200 CPU-minutes. The whole CI run (`bash .ci/run` on a clean clone) took 62.8 CPU-minutes, 10.3 minutes on 8 cores, nearly all of it in `signoff run`. The times per run at tt below are CPU time measured with `signoff sim`.
 
 | Bench | Runs in signoff | CPU per run at tt |
 |---|---|---|
