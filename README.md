@@ -39,6 +39,7 @@ Every figure below is from the schematic, because no block is drawn yet, and fro
 | Inverter stage phase margin | 45 deg min | 96.9 deg | 95.8 deg | 94.5 deg | 97.2 deg | loops |
 | Supply at cal_done after a 1 V/ms ramp and the enable pulse | 1.08 V min | 1.32 V | | | | power_up |
 | Codes held through a 1.32 V to 1.08 V step | 1 | 1 | | | | power_up |
+| Logic outputs unknown after reset, 37 checks | 0 | 0 | | | | logic (Icarus) |
 
 The gain misses its row at ss_cold. There the constant-gm bias gives 6.9 uA instead of 10 uA, so the mixers run at 36 uA a side and the LNA's self-biased inverters carry 0.21 mA at 1.08 V. Power is a row at tt only, and the ff_cold figure is shown for reference.
 
