@@ -31,12 +31,14 @@ xrg_p ib gate_p vss rppd w=0.5u l=38u b=0   $ 20 kohm, far above the gate node i
 xrg_n ib gate_n vss rppd w=0.5u l=38u b=0
 
 * INVERTER STAGE
-xcac_p drn_p inv_p cap_cmim w=36u l=36u   $ 1.9 pF, seven times the inverter input with its Miller part
-xcac_n drn_n inv_n cap_cmim w=36u l=36u
-xminv_p out_p inv_p foot vss sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u   $ 0.85 mA at tt, still 0.3 mA at ss_hot
-xmipv_p out_p inv_p vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32 as=12.8p ad=12.2p ps=80.8u pd=76.2u   $ trip point near vdd/2
-xminv_n out_n inv_n foot vss sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u
-xmipv_n out_n inv_n vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32 as=12.8p ad=12.2p ps=80.8u pd=76.2u
+* The NMOS is drawn at 0.2 um because the lv NMOS threshold rises toward minimum length. The lower
+* threshold gives 0.15 mA per inverter at ss_cold, against 0.10 mA at 0.13 um.
+xcac_p drn_p inv_p cap_cmim w=44u l=44u   $ 2.9 pF, more than gain needs, to keep the ss_hot noise figure under 4 dB
+xcac_n drn_n inv_n cap_cmim w=44u l=44u
+xminv_p out_p inv_p foot vss sg13_lv_nmos w=40u l=0.2u ng=20 as=6.38p ad=5.8p ps=50.4u pd=45.8u   $ 0.87 mA at tt, 0.34 mA at ss_hot
+xmipv_p out_p inv_p vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24 as=7.54p ad=6.96p ps=59.5u pd=55u   $ no wider, its gate load costs more first-stage gain than its gm returns
+xminv_n out_n inv_n foot vss sg13_lv_nmos w=40u l=0.2u ng=20 as=6.38p ad=5.8p ps=50.4u pd=45.8u
+xmipv_n out_n inv_n vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24 as=7.54p ad=6.96p ps=59.5u pd=55u
 xrf_p out_p inv_p vss rppd w=0.5u l=120u b=0   $ 62 kohm keeps the bias loop crossover far below the output pole
 xrf_n out_n inv_n vss rppd w=0.5u l=120u b=0
 

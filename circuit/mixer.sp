@@ -5,13 +5,13 @@ xmpe enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58
 xmne enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * TRANSCONDUCTOR REPLICA
-xmref replica ib vss vss sg13_lv_nmos w=3.5u l=0.4u ng=1 as=1.015p ad=1.015p ps=7.58u pd=7.58u   $ 10 uA, a finger widened for the lower replica drain voltage
+xmref replica ib vss vss sg13_lv_nmos w=5.3u l=0.25u ng=1 as=1.54p ad=1.54p ps=11.18u pd=11.18u   $ 10 uA, widened from a fifth of 24 um for the lower replica drain voltage
 xmrepsw ib vsw replica vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u   $ one switch finger, so the replica drain sits where the transconductor drains do
 xmoff ib enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xcgm ib vss cap_cmim w=12u l=12u
 
 * SWITCH GATE LEVEL
-xmcopy mirror ib vss vss sg13_lv_nmos w=3u l=0.4u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xmcopy mirror ib vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u   $ 12 uA into the level shift
 xmpd mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.87p ad=0.87p ps=6.87u pd=6.87u
 xmpoff mirror en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xmpsw vsw mirror vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.87p ad=0.87p ps=6.87u pd=6.87u
@@ -20,12 +20,12 @@ xmstack vstack vstack vss vss sg13_lv_nmos w=3u l=0.4u ng=1 as=0.87p ad=0.87p ps
 xcsw vsw vss cap_cmim w=12u l=12u   $ holds the switch gate level against LO feedthrough
 
 * TRANSCONDUCTOR
-xcrp rf_p gp cap_cmim w=14u l=14u   $ 300 fF, 8 % loss into the gate
-xcrn rf_n gn cap_cmim w=14u l=14u
+xcrp rf_p gp cap_cmim w=20u l=20u   $ 600 fF, 8 % loss into the gate with its Miller part
+xcrn rf_n gn cap_cmim w=20u l=20u
 xrgp ib gp vss rppd w=0.5u l=77u b=0   $ 40 kohm, far above the gate reactance at 1.84 GHz
 xrgn ib gn vss rppd w=0.5u l=77u b=0
-xmgp xp gp vss vss sg13_lv_nmos w=15u l=0.4u ng=5 as=2.61p ad=2.61p ps=19.74u pd=19.74u   $ 50 uA at gm/Id 16
-xmgn xn gn vss vss sg13_lv_nmos w=15u l=0.4u ng=5 as=2.61p ad=2.61p ps=19.74u pd=19.74u
+xmgp xp gp vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=4.64p ad=3.48p ps=34.3u pd=25.7u   $ 50 uA, with 24 % more gm at ss_cold than 0.4 um of the same gate area
+xmgn xn gn vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=4.64p ad=3.48p ps=34.3u pd=25.7u
 
 * SWITCH GATES
 xclp lo_p sp cap_cmim w=10u l=10u   $ 150 fF against about 20 fF of gate and wire

@@ -56,7 +56,7 @@ First review
      - lna_noise at every corner (3.97 dB at ss_hot, schematic)
    * - The LO-parked offset from an undersized transconductor pair saturates the DAC one seed in five
      - serious
-     - the pair is 15 um by 0.4 um; with AC-coupled switch gates a parked LO leaves all four switches
+     - the pair is 24 um by 0.25 um; with AC-coupled switch gates a parked LO leaves all four switches
        half on, so the parked offset comes from the switches and loads (12 mV sigma over 24 seeds)
      - startup row, two seeds (5.2 and 7.6 mV before trim)
    * - A row with a lone maximum passes on a dead circuit

@@ -36,8 +36,11 @@ Each entry is a failure met while the first transistor cut was built, with its c
 
 ## Receiver and logic
 
-- **Gain 24.8 dB at ss_cold, below the 28 dB row.** The constant-gm core gives 6.9 uA instead of 10 uA at -20 C, so the mixers run at 36 uA a side, and the self-biased inverters of the LNA carry 0.21 mA in all at 1.08 V. Not fixed in this cut; the row stands on the pending list.
-
+- **Gain 24.8 dB at ss_cold, below the 28 dB row.** The constant-gm core gives 6.9 uA instead of 10 uA at -20 C, so the mixers ran at 36 uA a side, and the LNA's self-biased inverters carried 0.10 mA each at 1.08 V. The lv NMOS threshold rises toward minimum length (0.48 V at 0.13 um, 0.39 V at 0.25 um at ss_cold), so the inverter NMOS went to 40 um at 0.2 um (0.15 mA at ss_cold) and the PMOS to 48 um. The mixer pair went from 15 um at 0.4 um to 24 um at 0.25 um, the same area with 24 % more gm at ss_cold and less gate capacitance. The gain is now 28.4 dB at ss_cold. This was the first attempt at the row.
+- **Wider inverters lowered the gain.** At ss_cold the first stage is limited by the capacitance at the common-gate drain, so 1.5 to 2.5 times the inverter width cost more than its current returned (18.0 dB fell to 16.8 dB).
+- **Inverter NMOS at 0.25 to 0.3 um raised the ss_hot noise figure to 4.01 to 4.14 dB.** 0.2 um and a 2.9 pF coupling capacitor give 3.96 dB.
+- **A larger mixer pair cost LNA gain.** 30 um at 0.3 um lost 1.4 dB of LNA gain through its gate load, which 24 um at 0.25 um avoids.
+- **A first bias copy for the new pair gave 16 % more current,** which would have taken the ss_hot output drop near 0.43 V. The copy is trimmed to 5.3 um.
 - **Search biased high instead of rounding.** The rounding unit first sank from out_p. The search keeps a bit while the trial residual is positive, so the final residual lay between one and three units above zero (2.5 mV after trim on one startup seed). The unit now sinks from out_n, which leaves the residual within half a step.
 - **Clock counted twice in d_cosim.** The receive bridge had a dead band, so Icarus saw 0, x, 1 on every rising clock edge, which is two rising edges. The search ran in 12 us instead of 24 us. The bridge has one threshold now.
 - **Co-simulated logic runs once a process.** An .op or .ac before the transient used up the Icarus instance, so the transient saw codes 000000 (13.4 uA of DAC current on one side, about 80 mV of false offset) or failed on mismatched input counts. trim runs one transient and takes the load resistances from its first point, with the real logic held in reset. gain and psrr need an .ac too, so a constant table of the reset state stands in for the logic there, with the clock held low.
