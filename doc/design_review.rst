@@ -53,12 +53,12 @@ First review
      - serious
      - cross-coupling MIM of about 60 times the gate load (A = 0.96); neutralising MIM kept small
        (6 fF), because a full one loaded the drain and raised the NF
-     - lna_noise at every corner (3.97 dB at ss_hot, schematic)
+     - lna_noise at every corner (3.96 dB at ss_hot, schematic)
    * - The LO-parked offset from an undersized transconductor pair saturates the DAC one seed in five
      - serious
      - the pair is 24 um by 0.25 um; with AC-coupled switch gates a parked LO leaves all four switches
-       half on, so the parked offset comes from the switches and loads (12 mV sigma over 24 seeds)
-     - startup row, two seeds (5.2 and 7.6 mV before trim)
+       half on, so the parked offset comes from the switches and loads (12 mV sigma over 24 seeds with the first pair of 15 um by 0.4 um; not rerun since)
+     - startup row, two seeds (5.3 and 7.5 mV before trim)
    * - A row with a lone maximum passes on a dead circuit
      - minor
      - every bench checks bias and mixer currents, the LO toggling where it runs, and prints no

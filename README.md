@@ -20,28 +20,28 @@ The blocks are hand-written SPICE subcircuits on sg13_lv MOS, rppd and cap_cmim 
 
 ## Results
 
-Every figure below is from the schematic, because no block is drawn yet, and from one `signoff run signoff/azofrontend.toml` of this commit (the same figures come from `signoff sim signoff/azofrontend.toml BENCH --corner CORNER`). The specification takes nf, s11 and gain from the extracted LNA, so for those three rows these are schematic figures only. A row that is not met, or whose bench or part is not built, stands on signoff/pending with its reason and best figure.
+Every figure below is from the schematic, because no block is drawn yet, and from the `signoff run signoff/azofrontend.toml` inside one `bash .ci/run` of this commit on a clean clone (the same figures come from `signoff sim signoff/azofrontend.toml BENCH --corner CORNER`). The specification takes nf, s11 and gain from the extracted LNA, so for those three rows these are schematic figures only. A row that is not met, or whose bench or part is not built, stands on signoff/pending with its reason and best figure.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| LNA noise figure at 1.84 GHz | 4.5 dB max | 3.21 dB | 3.97 dB | 3.75 dB | 2.81 dB | lna_noise |
-| S11, 1805 to 1880 MHz | -10 dB max | -13.4 dB | -11.8 dB | -12.6 dB | -13.6 dB | lna_match |
-| Conversion gain at zero IF | 28 dB min | 32.7 dB | 28.9 dB | **24.8 dB** | 34.3 dB | gain |
-| I/Q gain mismatch (stretch) | 0.5 dB max | 0.007 dB | 0.025 dB | 0.11 dB | 0.026 dB | gain |
-| Baseband pole, switches steered | 280 to 520 kHz | 406 kHz | 335 kHz | 339 kHz | 500 kHz | gain |
-| Supply power, LO running | 12 mW max at tt | 8.18 mW | 5.71 mW | 3.61 mW | 12.8 mW | gain |
-| Supply rejection at 100 kHz, worst of 3 seeds | -30 dB max | -44.6 dB | -42.1 dB | -39.3 dB | -46.0 dB | psrr |
-| Offset after trim, startup, LO parked, 2 seeds | 8 mV max | 1.50, 1.01 mV | | | | startup |
-| Offset before trim, startup, LO parked, 2 seeds | | 5.24, 7.59 mV | | | | startup |
-| Offset before trim, LO running, worst of 2 seeds | | 5.60 mV | 8.63 mV | 6.41 mV | 3.94 mV | trim |
+| LNA noise figure at 1.84 GHz | 4.5 dB max | 3.23 dB | 3.96 dB | 3.58 dB | 2.83 dB | lna_noise |
+| S11, 1805 to 1880 MHz | -10 dB max | -13.1 dB | -11.5 dB | -12.6 dB | -13.5 dB | lna_match |
+| Conversion gain at zero IF | 28 dB min | 35.9 dB | 32.0 dB | 28.4 dB | 37.8 dB | gain |
+| I/Q gain mismatch (stretch) | 0.5 dB max | 0.004 dB | 0.033 dB | 0.107 dB | 0.021 dB | gain |
+| Baseband pole, switches steered | 280 to 520 kHz | 408 kHz | 338 kHz | 340 kHz | 502 kHz | gain |
+| Supply power, LO running | 12 mW max at tt | 8.23 mW | 5.80 mW | 3.71 mW | 12.6 mW | gain |
+| Supply rejection at 100 kHz, worst of 3 seeds | -30 dB max | -44.4 dB | -42.1 dB | -39.1 dB | -45.6 dB | psrr |
+| Offset after trim, startup, LO parked, 2 seeds | 8 mV max | 1.49, 1.03 mV | | | | startup |
+| Offset before trim, startup, LO parked, 2 seeds | | 5.25, 7.54 mV | | | | startup |
+| Offset before trim, LO running, worst of 2 seeds | | 6.55 mV | 9.67 mV | 6.73 mV | 4.74 mV | trim |
 | Bias settling from enable or a supply ramp | 4 us max | 1.70 us | 2.23 us | 1.94 us | 1.30 us | bias_start |
 | Beta multiplier loop gain | -3 dB max | -6.0 dB | -5.8 dB | -6.1 dB | -6.2 dB | loops |
-| Inverter stage phase margin | 45 deg min | 96.9 deg | 95.8 deg | 94.5 deg | 97.2 deg | loops |
+| Inverter stage phase margin | 45 deg min | 98.5 deg | 97.2 deg | 97.3 deg | 99.0 deg | loops |
 | Supply at cal_done after a 1 V/ms ramp and the enable pulse | 1.08 V min | 1.32 V | | | | power_up |
 | Codes held through a 1.32 V to 1.08 V step | 1 | 1 | | | | power_up |
 | Logic outputs unknown after reset, 37 checks | 0 | 0 | | | | logic (Icarus) |
 
-The gain misses its row at ss_cold. There the constant-gm bias gives 6.9 uA instead of 10 uA, so the mixers run at 36 uA a side and the LNA's self-biased inverters carry 0.21 mA at 1.08 V. Power is a row at tt only, and the ff_cold figure is shown for reference.
+The gain row has 0.4 dB of margin at ss_cold, where the constant-gm bias gives 6.9 uA instead of 10 uA and the LNA's self-biased inverters run at 1.08 V and -20 C. The ss_hot noise figure is within 0.04 dB of the 4.0 dB that the schematic is allowed before layout. Power is a row at tt only, and the ff_cold figure is shown for reference.
 
 The startup run calibrates both channels on transistors with the LO parked. Its search starts 17.0 us after enable, each comparator strobe comes 3 us after its trial bit, and cal_done rises at 41.0 us. The trim row needs the codes that the model's calibration finds, so only the offset before trim is measured there yet.
 
@@ -80,7 +80,7 @@ The project needs these tools: ngspice 45 with d_cosim and Icarus support, Icaru
 
 ## CPU time
 
-The architecture's budget for CI simulations is 200 CPU-minutes. The whole CI run (`bash .ci/run` on a clean clone) took 62.8 CPU-minutes, 10.3 minutes on 8 cores, nearly all of it in `signoff run`. The times per run at tt below are CPU time measured with `signoff sim`.
+The architecture's budget for CI simulations is 200 CPU-minutes. The whole CI run (`bash .ci/run` on a clean clone) took 63.8 CPU-minutes, 10.5 minutes on 8 cores, nearly all of it in `signoff run`. The times per run at tt below are CPU time measured with `signoff sim`.
 
 | Bench | Runs in signoff | CPU per run at tt |
 |---|---|---|
