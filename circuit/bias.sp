@@ -2,7 +2,7 @@
 
 * ENABLE
 xinv_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u    $ minimum inverter, drives gates only
-xinv_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xinv_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ minimum, drives the off switches
 
 * CONSTANT-GM CORE
 xcore_p1 gate_n gate_p vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.32p ad=2.32p ps=16.6u pd=16.6u    $ long, so a copy moves under 2 % from 0.3 to 0.7 V at 1.08 V
@@ -20,8 +20,8 @@ xstart_kick gate_p sense_core gate_n vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad
 
 * CORE POWER-DOWN
 xoff_p gate_p en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u    $ clamps only, minimum length
-xoff_n gate_n en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xoff_s sense_core en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xoff_n gate_n en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ holds the core off against its start-up
+xoff_s sense_core en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ minimum, clears the sense node
 
 * PTAT LEG
 xptat_p1 ptat_n ptat_p vdd vdd sg13_lv_pmos w=8u l=8u ng=2 as=2.32p ad=2.32p ps=16.6u pd=16.6u    $ long, because drain mismatch here shifts the PTAT voltage
@@ -46,9 +46,9 @@ xpstart_sn sense_ptat ptat_n vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.32p ad=2.3
 xpstart_kick ptat_p sense_ptat ptat_n vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u    $ as in the core start-up
 
 * PTAT POWER-DOWN
-xpoff_p ptat_p en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xpoff_n ptat_n en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xpoff_s sense_ptat en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xpoff_p ptat_p en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ holds the PTAT mirror off
+xpoff_n ptat_n en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ holds the PTAT leg off
+xpoff_s sense_ptat en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ minimum, clears the sense node
 
 * CONSTANT-GM OUTPUTS
 xout_lna ib_lna gate_p vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.32p ad=2.32p ps=16.6u pd=16.6u    $ 1:1 copies of xcore_p2

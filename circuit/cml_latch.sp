@@ -1,12 +1,12 @@
 .subckt cml_latch d_p d_n clk_p clk_n q_p q_n ib en vdd vss
 
 * ENABLE
-xmpe enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmpe enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ minimum, drives one gate
 xmne enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * TAIL
 xmref ib ib vss vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u   $ 10 uA reference, low density for tail headroom
-xmoff ib enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmoff ib enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ minimum, grounds the tail mirror when off
 xmtail tail ib vss vss sg13_lv_nmos w=132u l=0.3u ng=66 as=19.43p ad=19.43p ps=153.43u pd=153.43u   $ 66 references, 0.6 mA at the low tail voltage
 
 * CLOCK PAIR

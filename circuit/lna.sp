@@ -44,7 +44,7 @@ xrf_n out_n inv_n vss rppd w=0.5u l=120u b=0
 
 * POWER-DOWN
 xmenp en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ minimum, drives one small gate
-xmenn en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmenn en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum, with the PMOS above
 xmpd ib en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ sinks ib and grounds both gates through R_G
 * One footer serves both inverters. It needs no bypass because their signal currents cancel in it.
 xmfoot foot en vss vss sg13_lv_nmos w=96u l=0.13u ng=48 as=18.8p ad=18.2p ps=119u pd=114u   $ under 20 mV at 1.7 mA

@@ -1,22 +1,22 @@
 .subckt mixer rf_p rf_n lo_p lo_n bb_p bb_n ib en vdd vss
 
 * ENABLE
-xmpe enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmpe enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ minimum, drives one gate
 xmne enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * TRANSCONDUCTOR REPLICA
 xmref replica ib vss vss sg13_lv_nmos w=5.3u l=0.25u ng=1 as=1.54p ad=1.54p ps=11.18u pd=11.18u   $ 10 uA, widened from a fifth of 24 um for the lower replica drain voltage
 xmrepsw ib vsw replica vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u   $ one switch finger, so the replica drain sits where the transconductor drains do
-xmoff ib enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xcgm ib vss cap_cmim w=12u l=12u
+xmoff ib enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ minimum, grounds the bias when off
+xcgm ib vss cap_cmim w=12u l=12u   $ 220 fF, filters the replica gate
 
 * SWITCH GATE LEVEL
 xmcopy mirror ib vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u   $ 12 uA into the level shift
-xmpd mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.87p ad=0.87p ps=6.87u pd=6.87u
-xmpoff mirror en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xmpsw vsw mirror vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.87p ad=0.87p ps=6.87u pd=6.87u
+xmpd mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.87p ad=0.87p ps=6.87u pd=6.87u   $ long, for a 1:1 copy at low overdrive
+xmpoff mirror en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ minimum, pulls the mirror off
+xmpsw vsw mirror vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.87p ad=0.87p ps=6.87u pd=6.87u   $ 1:1, 12 uA through the shift resistor
 xrshift vsw vstack vss rppd w=0.5u l=31u b=0   $ 16 kohm, puts the switch gates 0.16 V above a transconductor Vgs
-xmstack vstack vstack vss vss sg13_lv_nmos w=3u l=0.4u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xmstack vstack vstack vss vss sg13_lv_nmos w=3u l=0.4u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u   $ a transconductor Vgs at the copy current
 xcsw vsw vss cap_cmim w=12u l=12u   $ holds the switch gate level against LO feedthrough
 
 * TRANSCONDUCTOR
