@@ -80,7 +80,7 @@ The project needs these tools: ngspice 45 with d_cosim and Icarus support, Icaru
 
 ## CPU time
 
-The architecture's budget for CI simulations is 200 CPU-minutes. The whole CI run (`bash .ci/run` on a clean clone) took 63.8 CPU-minutes, 10.5 minutes on 8 cores, nearly all of it in `signoff run`. The times per run at tt below are CPU time measured with `signoff sim`.
+The architecture's budget for CI simulations is 200 CPU-minutes. The whole CI run (`bash .ci/run` on a clean clone) took 38.4 CPU-minutes, 6.4 minutes on 8 cores, nearly all of it in `signoff run`. An earlier run of the same benches, with other simulations sharing the machine, took 63.8 CPU-minutes and 10.5 minutes. The times per run at tt below are CPU time measured with `signoff sim`.
 
 | Bench | Runs in signoff | CPU per run at tt |
 |---|---|---|
