@@ -75,6 +75,7 @@ The project needs these tools: ngspice 45 with d_cosim and Icarus support, Icaru
 | `make startup` | the main job: the whole receiver from enable at the typical corner, two mismatch seeds, printing the offsets before and after trim, the codes and the time of cal_done |
 | `make test` | the tests of the measurement code and the loop arithmetic |
 | `make sim BENCH=gain CORNER=ss_hot` | one bench at one corner |
+| `make sim BENCH=dac` (also comparator, lo_path) | a block bench: DAC range and step, comparator decisions at 0.5 mV, LO path phase, swing and switch margins; these hold no row of their own |
 | `make signoff` | `signoff run` on the whole configuration |
 | `bash .ci/run` | what CI runs: build, tests, signoff on every configuration, then the pending list; it fails on SIGNOFF FAIL or ERROR |
 
