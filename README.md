@@ -81,7 +81,7 @@ The project needs these tools: ngspice 45 with d_cosim and Icarus support, Icaru
 
 ## CPU time
 
-The architecture's budget for CI simulations is 200 CPU-minutes. The whole CI run (`bash .ci/run` on a clean clone) took 38.4 CPU-minutes, 6.4 minutes on 8 cores, nearly all of it in `signoff run`. An earlier run of the same benches, with other simulations sharing the machine, took 63.8 CPU-minutes and 10.5 minutes. The times per run at tt below are CPU time measured with `signoff sim`.
+The architecture's budget for CI simulations is 200 CPU-minutes. The whole CI run (`bash .ci/run` on a clean clone) took 35 to 38 CPU-minutes, 6.0 to 6.4 minutes on 8 cores, in the last two runs, nearly all of it in `signoff run`. An earlier run of the same benches, with other simulations sharing the machine, took 63.8 CPU-minutes and 10.5 minutes. The times per run at tt below are CPU time measured with `signoff sim`.
 
 | Bench | Runs in signoff | CPU per run at tt |
 |---|---|---|
