@@ -71,7 +71,9 @@ First review
    * - Self-biased inverters drew current with enable low
      - minor
      - every block has a power-down switch
-     - power-down current by block (about 0.2 uA for the whole receiver at tt, schematic)
+     - power-down current measured block by block while designing, at tt on the schematic: LNA 9 nA,
+       LO path with mixers and bias 0.19 uA, comparator 3 nA with its clock low (comparator bench);
+       no receiver-level power-down run exists yet
    * - A beta multiplier with K = 4 has a positive loop gain near -3.5 dB
      - minor
      - designed for -4.5 dB or less

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the first transistor cut was built, with its cause and the fix that went in. Figures are from the schematic at the corner named.
+Each entry is a failure met while the first transistor cut was built, with its cause and the fix that went in. Every figure is from the schematic at the corner named. Figures come from the block's own bench (lna_noise and lna_match for the LNA, lo_path for the LO path and mixer, bias_start, dac and comparator for the bias, DAC and comparator), or from the receiver benches (startup, trim, gain, psrr, loops) where they name one. Run them with `make sim BENCH=... CORNER=...`. The mismatch sigmas of the mixer offset and of the comparator come from fixed-seed sweeps of the block alone. Those sweeps were run by hand while designing, and their decks are not in the repository.
 
 ## LNA
 
@@ -22,7 +22,7 @@ Each entry is a failure met while the first transistor cut was built, with its c
 - **On-switch margin 0.127 V at ss_hot.** The switch gate level was too high. The shift resistor went from 33 kohm to 16 kohm.
 - **Mixer current 22 % short at ss_cold.** The replica diode ran at a much higher drain voltage than the transconductors. A switch finger is now stacked on the replica.
 - **Gate swing 0.447 Vppd at ss_cold.** The constant-gm bias gives 0.69 of its nominal current at cold. The driver loads went to 875 ohm and the latch loads to 836 ohm, which gives 0.58 Vppd.
-- **AC-coupled switch gates have no parked state.** With the LO parked, all four switches sit half on, so transconductor mismatch cancels and the parked offset comes from the switches and loads. The startup run therefore sees a parked offset of about 12 mV sigma, and psrr has a single parked state.
+- **AC-coupled switch gates have no parked state.** With the LO parked, all four switches sit half on, so transconductor mismatch cancels and the parked offset comes from the switches and loads. A sweep of the mixer alone over 24 seeds, with the first transconductor pair, gave about 12 mV sigma parked. The two startup seeds read 5.3 mV and 7.5 mV before trim. psrr has a single parked state.
 
 ## Bias, DAC and comparator
 
@@ -31,7 +31,7 @@ Each entry is a failure met while the first transistor cut was built, with its c
 - **DAC step 3.03 mV at ss_hot on one seed.** The unit was lengthened from 16 to 32 um, and the PTAT resistor trimmed to keep the ss_cold range.
 - **PTAT start took 2.5 us at ss_hot.** The start-up kick was limited by its pull-up. A smaller sense device and half the pull-up give 2.23 us.
 - **Comparator repeated its last decision.** The NAND input load depends on the SR latch state and biased the regeneration nodes. Kit buffers now isolate the latch nodes.
-- **Comparator offset near 3 mV sigma.** The latch NMOS dominated, and a strong tail collapsed the pair before the latch fired. A weak tail, 16/1 um latch NMOS and 40/1 um input pair give 1.1 mV.
+- **Comparator offset near 3 mV sigma.** The latch NMOS dominated, and a strong tail collapsed the pair before the latch fired. A weak tail, 16/1 um latch NMOS and a 40/1 um input pair give 1.1 mV sigma over 24 seeds at tt.
 - **DAC range and step cannot both meet a pure PTAT target of +/-80 mV.** 80 mV at 27 C is a 3.04 mV step at 85 C. The DAC is set to 76.5 mV at tt, so the step stays under 3.0 mV.
 
 ## Receiver and logic
