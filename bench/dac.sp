@@ -24,8 +24,8 @@ xmix_p out_p ib_mix 0 0 sg13_lv_nmos w=10u l=1u ng=5 as=2.9p ad=2.9p ps=20.6u pd
 xmix_n out_n ib_mix 0 0 sg13_lv_nmos w=10u l=1u ng=5 as=2.9p ad=2.9p ps=20.6u pd=20.6u
 
 * LOADS
-xload_p vdd out_p 0 rppd w=1u l=22.9u b=0
-xload_n vdd out_n 0 rppd w=1u l=22.9u b=0
+xload_p vdd out_p 0 rppd w=1u l=24.25u b=0
+xload_n vdd out_n 0 rppd w=1u l=24.25u b=0
 xcw_p out_p 0 cparasitic c=20f
 xcw_n out_n 0 cparasitic c=20f
 

@@ -67,26 +67,28 @@ def offsets(figures, tags):
     return out
 
 
-def conversion_gain(figures):
-    """Gain by the specification's definition and the I/Q gain mismatch.
+def conversion_gain(figures, edge=""):
+    """Gain by the specification's definition and the I/Q gain mismatch, for one LO edge.
 
     Windows: quiet, RF at 0 deg and RF at 90 deg. The gain combines I and Q of the 0 deg window in
-    quadrature; each channel's own amplitude needs both RF phases.
+    quadrature; each channel's own amplitude needs both RF phases. An edge's figures carry its name
+    as a suffix (r_ip_low); with no edge they carry none.
     """
-    rf_peak = need(figures, "rf_peak_v")
+    suffix = f"_{edge}" if edge else ""
+    rf_peak = need(figures, f"rf_peak_v{suffix}")
     if rf_peak <= 0:
-        raise MeasureError("rf_peak_v is not positive")
+        raise MeasureError(f"rf_peak_v{suffix} is not positive")
     swing = {}
     for channel in ("i", "q"):
-        r_p = need(figures, f"r_{channel}p")
-        r_n = need(figures, f"r_{channel}n")
-        quiet = differential(need(figures, f"i_{channel}p_quiet"), need(figures, f"i_{channel}n_quiet"), r_p, r_n)
+        r_p = need(figures, f"r_{channel}p{suffix}")
+        r_n = need(figures, f"r_{channel}n{suffix}")
+        quiet = differential(need(figures, f"i_{channel}p_quiet{suffix}"), need(figures, f"i_{channel}n_quiet{suffix}"), r_p, r_n)
         for phase in ("0", "90"):
-            value = differential(need(figures, f"i_{channel}p_rf{phase}"), need(figures, f"i_{channel}n_rf{phase}"), r_p, r_n)
+            value = differential(need(figures, f"i_{channel}p_rf{phase}{suffix}"), need(figures, f"i_{channel}n_rf{phase}{suffix}"), r_p, r_n)
             swing[channel, phase] = value - quiet
     combined = math.hypot(swing["i", "0"], swing["q", "0"])
     if combined <= 0:
-        raise MeasureError("no baseband response to RF")
+        raise MeasureError(f"no baseband response to RF{suffix and ' at the ' + edge + ' edge'}")
     amplitude_i = math.hypot(swing["i", "0"], swing["i", "90"])
     amplitude_q = math.hypot(swing["q", "0"], swing["q", "90"])
     if amplitude_i <= 0 or amplitude_q <= 0:
@@ -99,10 +101,24 @@ def conversion_gain(figures):
     }
 
 
+def band_gain(figures, edges):
+    """The worse gain and the worse I/Q mismatch over the LO edges, with each edge's gain."""
+    if not edges:
+        return conversion_gain(figures)
+    result = {}
+    for edge in edges:
+        one = conversion_gain(figures, edge)
+        result[f"gain_{edge}_db"] = one["gain_db"]
+        result[f"iq_mismatch_{edge}_db"] = one["iq_mismatch_db"]
+    result["gain_db"] = min(result[f"gain_{edge}_db"] for edge in edges)
+    result["iq_mismatch_db"] = max(result[f"iq_mismatch_{edge}_db"] for edge in edges)
+    return result
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="baseband figures from a bench log")
     parser.add_argument("mode", choices=("offset", "gain"))
-    parser.add_argument("tags", nargs="*", help="current tags for offset (before, after ...)")
+    parser.add_argument("tags", nargs="*", help="current tags for offset (before, after ...), LO edges for gain (low, high)")
     parser.add_argument("--log", help="bench log (default: $SIGNOFF_DIR/run.log)")
     args = parser.parse_args(argv[1:])
     log = args.log or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
@@ -114,7 +130,7 @@ def main(argv):
                 raise MeasureError("no tag given")
             result = offsets(figures, args.tags)
         else:
-            result = conversion_gain(figures)
+            result = band_gain(figures, args.tags)
     except (OSError, MeasureError) as error:
         print(f"figures.py: {error}", file=sys.stderr)
         return 1

@@ -55,3 +55,14 @@ ccode_q3 code_q3 0 20f
 ccode_q2 code_q2 0 20f
 ccode_q1 code_q1 0 20f
 ccode_q0 code_q0 0 20f
+
+* LOAD-NODE CURRENTS
+* Each baseband node draws its two switch currents and its DAC bits (the rounding unit on the n side)
+* from its own load resistor. Decks save $load_vectors and take a side's current as $load_ip.
+.control
+set load_ip = "@n.xdut.xmix_i.xms1.nsg13_lv_nmos[ids] + @n.xdut.xmix_i.xms3.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer5_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer4_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer3_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer2_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer1_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer0_p.nsg13_lv_nmos[ids]"
+set load_in = "@n.xdut.xmix_i.xms2.nsg13_lv_nmos[ids] + @n.xdut.xmix_i.xms4.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer5_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer4_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer3_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer2_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer1_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer0_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer_rnd_n.nsg13_lv_nmos[ids]"
+set load_qp = "@n.xdut.xmix_q.xms1.nsg13_lv_nmos[ids] + @n.xdut.xmix_q.xms3.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer5_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer4_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer3_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer2_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer1_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer0_p.nsg13_lv_nmos[ids]"
+set load_qn = "@n.xdut.xmix_q.xms2.nsg13_lv_nmos[ids] + @n.xdut.xmix_q.xms4.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer5_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer4_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer3_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer2_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer1_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer0_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer_rnd_n.nsg13_lv_nmos[ids]"
+set load_vectors = ( @n.xdut.xmix_i.xms1.nsg13_lv_nmos[ids] @n.xdut.xmix_i.xms3.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer5_p.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer4_p.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer3_p.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer2_p.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer1_p.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer0_p.nsg13_lv_nmos[ids] @n.xdut.xmix_i.xms2.nsg13_lv_nmos[ids] @n.xdut.xmix_i.xms4.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer5_n.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer4_n.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer3_n.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer2_n.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer1_n.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer0_n.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer_rnd_n.nsg13_lv_nmos[ids] @n.xdut.xmix_q.xms1.nsg13_lv_nmos[ids] @n.xdut.xmix_q.xms3.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer5_p.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer4_p.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer3_p.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer2_p.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer1_p.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer0_p.nsg13_lv_nmos[ids] @n.xdut.xmix_q.xms2.nsg13_lv_nmos[ids] @n.xdut.xmix_q.xms4.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer5_n.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer4_n.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer3_n.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer2_n.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer1_n.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer0_n.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer_rnd_n.nsg13_lv_nmos[ids] )
+.endc

@@ -1,6 +1,12 @@
 LNA input match over 1805 to 1880 MHz, loaded by both mixers
 .param vdd=1.2
 
+* REAL LOADS
+* The bias and the mixers are included here, because a configuration of the LNA alone supplies
+* only the LNA.
+.include circuit/bias.sp
+.include circuit/mixer.sp
+
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
 vlna vdd vdd_lna 0

@@ -4,6 +4,12 @@ LNA noise figure at 1.84 GHz, loaded by both mixers
 * The sparse solver is set because KLU gives wrong .noise results.
 .option sparse
 
+* REAL LOADS
+* The bias and the mixers are included here, because a configuration of the LNA alone supplies
+* only the LNA.
+.include circuit/bias.sp
+.include circuit/mixer.sp
+
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
 vlna vdd vdd_lna 0

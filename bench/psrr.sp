@@ -7,10 +7,7 @@ psrr: differential output per unit of 100 kHz supply ripple, LO parked and LO ru
 .csparam lo_freq={lo_freq}
 
 * LOGIC HELD IN RESET
-* The clock is held low, so the logic only holds its reset outputs: mid-scale codes, rnd, strobe and
-* cal_done low. A constant table stands in for it, because the co-simulated logic runs once in a
-* process and this deck needs two transients.
-.model cal_core d_genlut(table_values="111111111111111111111111111111110000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000111111111111111111111111111111110000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000000")
+.include bench/logic_reset.sp
 
 * DIVIDER HOLD FOR THE .AC
 * The operating point needs gmin stepping, which drops any nodeset and leaves the parked divider
@@ -47,20 +44,10 @@ alter @vsupply[acmag] = 1
 op
 
 * ALIVE WITH THE LO PARKED
-let i_ip = @n.xdut.xmix_i.xms1.nsg13_lv_nmos[ids] + @n.xdut.xmix_i.xms3.nsg13_lv_nmos[ids]
-let i_ip = i_ip + @n.xdut.xdac_i.xsteer5_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer4_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer3_p.nsg13_lv_nmos[ids]
-let i_ip = i_ip + @n.xdut.xdac_i.xsteer2_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer1_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer0_p.nsg13_lv_nmos[ids]
-let i_in = @n.xdut.xmix_i.xms2.nsg13_lv_nmos[ids] + @n.xdut.xmix_i.xms4.nsg13_lv_nmos[ids]
-let i_in = i_in + @n.xdut.xdac_i.xsteer5_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer4_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer3_n.nsg13_lv_nmos[ids]
-let i_in = i_in + @n.xdut.xdac_i.xsteer2_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer1_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer0_n.nsg13_lv_nmos[ids]
-let i_in = i_in + @n.xdut.xdac_i.xsteer_rnd_n.nsg13_lv_nmos[ids]
-let i_qp = @n.xdut.xmix_q.xms1.nsg13_lv_nmos[ids] + @n.xdut.xmix_q.xms3.nsg13_lv_nmos[ids]
-let i_qp = i_qp + @n.xdut.xdac_q.xsteer5_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer4_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer3_p.nsg13_lv_nmos[ids]
-let i_qp = i_qp + @n.xdut.xdac_q.xsteer2_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer1_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer0_p.nsg13_lv_nmos[ids]
-let i_qn = @n.xdut.xmix_q.xms2.nsg13_lv_nmos[ids] + @n.xdut.xmix_q.xms4.nsg13_lv_nmos[ids]
-let i_qn = i_qn + @n.xdut.xdac_q.xsteer5_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer4_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer3_n.nsg13_lv_nmos[ids]
-let i_qn = i_qn + @n.xdut.xdac_q.xsteer2_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer1_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer0_n.nsg13_lv_nmos[ids]
-let i_qn = i_qn + @n.xdut.xdac_q.xsteer_rnd_n.nsg13_lv_nmos[ids]
+let i_ip = $load_ip
+let i_in = $load_in
+let i_qp = $load_qp
+let i_qn = $load_qn
 let bias_ua = 1e6*@n.xdut.xbias.xcore_n1.nsg13_lv_nmos[ids]
 let parked_i = abs(v(xdut.div_ip) - v(xdut.div_in))
 let parked_q = abs(v(xdut.div_qp) - v(xdut.div_qn))
@@ -76,46 +63,28 @@ end
 ac lin 1 100k 100k
 let h_ac_i = mag(v(bb_ip) - v(bb_in))
 let h_ac_q = mag(v(bb_qp) - v(bb_qn))
-alter rhold = 1e12
-
-* SAVED VECTORS
-save v(vdd) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n)
-save @n.xdut.xbias.xcore_n1.nsg13_lv_nmos[ids]
-save @n.xdut.xmix_i.xms1.nsg13_lv_nmos[ids] @n.xdut.xmix_i.xms3.nsg13_lv_nmos[ids]
-save @n.xdut.xdac_i.xsteer5_p.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer4_p.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer3_p.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer2_p.nsg13_lv_nmos[ids]
-save @n.xdut.xdac_i.xsteer1_p.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer0_p.nsg13_lv_nmos[ids]
-save @n.xdut.xmix_i.xms2.nsg13_lv_nmos[ids] @n.xdut.xmix_i.xms4.nsg13_lv_nmos[ids]
-save @n.xdut.xdac_i.xsteer5_n.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer4_n.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer3_n.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer2_n.nsg13_lv_nmos[ids]
-save @n.xdut.xdac_i.xsteer1_n.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer0_n.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer_rnd_n.nsg13_lv_nmos[ids]
-save @n.xdut.xmix_q.xms1.nsg13_lv_nmos[ids] @n.xdut.xmix_q.xms3.nsg13_lv_nmos[ids]
-save @n.xdut.xdac_q.xsteer5_p.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer4_p.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer3_p.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer2_p.nsg13_lv_nmos[ids]
-save @n.xdut.xdac_q.xsteer1_p.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer0_p.nsg13_lv_nmos[ids]
-save @n.xdut.xmix_q.xms2.nsg13_lv_nmos[ids] @n.xdut.xmix_q.xms4.nsg13_lv_nmos[ids]
-save @n.xdut.xdac_q.xsteer5_n.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer4_n.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer3_n.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer2_n.nsg13_lv_nmos[ids]
-save @n.xdut.xdac_q.xsteer1_n.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer0_n.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer_rnd_n.nsg13_lv_nmos[ids]
 
 * LO RUNNING AT BOTH SUPPLY LEVELS
 * Each side's drop is its own current times its own resistance, read at this run's operating point.
+* reset before each transient brings back the logic table's reset outputs, which a later analysis
+* would otherwise start without, so the divider hold is raised again after it.
 foreach level low high
+  reset
+  alter rhold = 1e12
   let level_dc = supply_$level
   alter vsupply dc = $&level_dc
+  save v(vdd) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n)
+  save v(code_i5) v(code_i4) v(code_i3) v(code_i2) v(code_i1) v(code_i0)
+  save v(code_q5) v(code_q4) v(code_q3) v(code_q2) v(code_q1) v(code_q0)
+  save @n.xdut.xbias.xcore_n1.nsg13_lv_nmos[ids]
+  save $load_vectors
   tran 1p $&stop 0 4p
 
   * LOAD-NODE CURRENTS
-  let i_ip = @n.xdut.xmix_i.xms1.nsg13_lv_nmos[ids] + @n.xdut.xmix_i.xms3.nsg13_lv_nmos[ids]
-  let i_ip = i_ip + @n.xdut.xdac_i.xsteer5_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer4_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer3_p.nsg13_lv_nmos[ids]
-  let i_ip = i_ip + @n.xdut.xdac_i.xsteer2_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer1_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer0_p.nsg13_lv_nmos[ids]
-  let i_in = @n.xdut.xmix_i.xms2.nsg13_lv_nmos[ids] + @n.xdut.xmix_i.xms4.nsg13_lv_nmos[ids]
-  let i_in = i_in + @n.xdut.xdac_i.xsteer5_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer4_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer3_n.nsg13_lv_nmos[ids]
-  let i_in = i_in + @n.xdut.xdac_i.xsteer2_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer1_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer0_n.nsg13_lv_nmos[ids]
-  let i_in = i_in + @n.xdut.xdac_i.xsteer_rnd_n.nsg13_lv_nmos[ids]
-  let i_qp = @n.xdut.xmix_q.xms1.nsg13_lv_nmos[ids] + @n.xdut.xmix_q.xms3.nsg13_lv_nmos[ids]
-  let i_qp = i_qp + @n.xdut.xdac_q.xsteer5_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer4_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer3_p.nsg13_lv_nmos[ids]
-  let i_qp = i_qp + @n.xdut.xdac_q.xsteer2_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer1_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer0_p.nsg13_lv_nmos[ids]
-  let i_qn = @n.xdut.xmix_q.xms2.nsg13_lv_nmos[ids] + @n.xdut.xmix_q.xms4.nsg13_lv_nmos[ids]
-  let i_qn = i_qn + @n.xdut.xdac_q.xsteer5_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer4_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer3_n.nsg13_lv_nmos[ids]
-  let i_qn = i_qn + @n.xdut.xdac_q.xsteer2_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer1_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer0_n.nsg13_lv_nmos[ids]
-  let i_qn = i_qn + @n.xdut.xdac_q.xsteer_rnd_n.nsg13_lv_nmos[ids]
+  let i_ip = $load_ip
+  let i_in = $load_in
+  let i_qp = $load_qp
+  let i_qn = $load_qn
   let level_supply = v(vdd)[0]
   let r_ip = (level_supply - v(bb_ip)[0])/i_ip[0]
   let r_in = (level_supply - v(bb_in)[0])/i_in[0]
@@ -146,9 +115,20 @@ foreach level low high
   let toggle_i = abs((last_i - first_i)/(7*lo_period) - 1) lt 0.05
   let toggle_q = abs((last_q - first_q)/(7*lo_period) - 1) lt 0.05
   let level_alive = (bias_ua gt 5) and toggle_i and toggle_q
+
+  * MID-SCALE CODES
+  let half_level = level_supply/2
+  let code_i = 32*(v(code_i5) gt half_level) + 16*(v(code_i4) gt half_level) + 8*(v(code_i3) gt half_level) + 4*(v(code_i2) gt half_level) + 2*(v(code_i1) gt half_level) + (v(code_i0) gt half_level)
+  let code_q = 32*(v(code_q5) gt half_level) + 16*(v(code_q4) gt half_level) + 8*(v(code_q3) gt half_level) + 4*(v(code_q2) gt half_level) + 2*(v(code_q1) gt half_level) + (v(code_q0) gt half_level)
+  meas tran code_i_low min code_i from=$&from to=$&to
+  meas tran code_i_high max code_i from=$&from to=$&to
+  meas tran code_q_low min code_q from=$&from to=$&to
+  meas tran code_q_high max code_q from=$&from to=$&to
+  let codes_ok = (code_i_low eq 32) and (code_i_high eq 32) and (code_q_low eq 32) and (code_q_high eq 32)
+  let level_alive = level_alive and codes_ok
   let level_alive = level_alive and (mixer_i gt 60u) and (mixer_i lt 200u) and (mixer_q gt 60u) and (mixer_q lt 200u)
   if level_alive eq 0
-    echo "receiver at the $level supply not alive: bias $&bias_ua uA, divider toggling $&toggle_i $&toggle_q, mixer currents $&mixer_i $&mixer_q"
+    echo "receiver at the $level supply not alive: bias $&bias_ua uA, divider toggling $&toggle_i $&toggle_q, mixer currents $&mixer_i $&mixer_q, codes $&codes_ok"
   end
   let alive = alive and level_alive
 end

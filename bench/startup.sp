@@ -11,36 +11,12 @@ set num_threads=1
 save v(vdd) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(cal_done) i(vsupply) v(xdut.rnd_int) v(xdut.bias_ok) v(xdut.strobe_int)
 save v(code_i5) v(code_i4) v(code_i3) v(code_i2) v(code_i1) v(code_i0)
 save v(code_q5) v(code_q4) v(code_q3) v(code_q2) v(code_q1) v(code_q0)
-
-* LOAD-NODE CURRENTS
-* Each side draws its switch and DAC currents from its own load resistor.
-save @n.xdut.xmix_i.xms1.nsg13_lv_nmos[ids] @n.xdut.xmix_i.xms3.nsg13_lv_nmos[ids]
-save @n.xdut.xdac_i.xsteer5_p.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer4_p.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer3_p.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer2_p.nsg13_lv_nmos[ids]
-save @n.xdut.xdac_i.xsteer1_p.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer0_p.nsg13_lv_nmos[ids]
-save @n.xdut.xmix_i.xms2.nsg13_lv_nmos[ids] @n.xdut.xmix_i.xms4.nsg13_lv_nmos[ids]
-save @n.xdut.xdac_i.xsteer5_n.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer4_n.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer3_n.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer2_n.nsg13_lv_nmos[ids]
-save @n.xdut.xdac_i.xsteer1_n.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer0_n.nsg13_lv_nmos[ids] @n.xdut.xdac_i.xsteer_rnd_n.nsg13_lv_nmos[ids]
-save @n.xdut.xmix_q.xms1.nsg13_lv_nmos[ids] @n.xdut.xmix_q.xms3.nsg13_lv_nmos[ids]
-save @n.xdut.xdac_q.xsteer5_p.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer4_p.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer3_p.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer2_p.nsg13_lv_nmos[ids]
-save @n.xdut.xdac_q.xsteer1_p.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer0_p.nsg13_lv_nmos[ids]
-save @n.xdut.xmix_q.xms2.nsg13_lv_nmos[ids] @n.xdut.xmix_q.xms4.nsg13_lv_nmos[ids]
-save @n.xdut.xdac_q.xsteer5_n.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer4_n.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer3_n.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer2_n.nsg13_lv_nmos[ids]
-save @n.xdut.xdac_q.xsteer1_n.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer0_n.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer_rnd_n.nsg13_lv_nmos[ids]
+save $load_vectors
 run
-let i_ip = @n.xdut.xmix_i.xms1.nsg13_lv_nmos[ids] + @n.xdut.xmix_i.xms3.nsg13_lv_nmos[ids]
-let i_ip = i_ip + @n.xdut.xdac_i.xsteer5_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer4_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer3_p.nsg13_lv_nmos[ids]
-let i_ip = i_ip + @n.xdut.xdac_i.xsteer2_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer1_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer0_p.nsg13_lv_nmos[ids]
-let i_in = @n.xdut.xmix_i.xms2.nsg13_lv_nmos[ids] + @n.xdut.xmix_i.xms4.nsg13_lv_nmos[ids]
-let i_in = i_in + @n.xdut.xdac_i.xsteer5_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer4_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer3_n.nsg13_lv_nmos[ids]
-let i_in = i_in + @n.xdut.xdac_i.xsteer2_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer1_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_i.xsteer0_n.nsg13_lv_nmos[ids]
-let i_in = i_in + @n.xdut.xdac_i.xsteer_rnd_n.nsg13_lv_nmos[ids]
-let i_qp = @n.xdut.xmix_q.xms1.nsg13_lv_nmos[ids] + @n.xdut.xmix_q.xms3.nsg13_lv_nmos[ids]
-let i_qp = i_qp + @n.xdut.xdac_q.xsteer5_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer4_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer3_p.nsg13_lv_nmos[ids]
-let i_qp = i_qp + @n.xdut.xdac_q.xsteer2_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer1_p.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer0_p.nsg13_lv_nmos[ids]
-let i_qn = @n.xdut.xmix_q.xms2.nsg13_lv_nmos[ids] + @n.xdut.xmix_q.xms4.nsg13_lv_nmos[ids]
-let i_qn = i_qn + @n.xdut.xdac_q.xsteer5_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer4_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer3_n.nsg13_lv_nmos[ids]
-let i_qn = i_qn + @n.xdut.xdac_q.xsteer2_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer1_n.nsg13_lv_nmos[ids] + @n.xdut.xdac_q.xsteer0_n.nsg13_lv_nmos[ids]
-let i_qn = i_qn + @n.xdut.xdac_q.xsteer_rnd_n.nsg13_lv_nmos[ids]
+let i_ip = $load_ip
+let i_in = $load_in
+let i_qp = $load_qp
+let i_qn = $load_qn
 let supply = v(vdd)[0]
 let half = supply/2
 let code_i = 32*(v(code_i5) gt half) + 16*(v(code_i4) gt half) + 8*(v(code_i3) gt half) + 4*(v(code_i2) gt half) + 2*(v(code_i1) gt half) + (v(code_i0) gt half)

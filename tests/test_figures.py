@@ -94,6 +94,35 @@ def test_iq_mismatch_in_both_orders():
     assert larger_i["gain_i_db"] == pytest.approx(larger_q["gain_q_db"], abs=1e-9)
 
 
+def edge_lines(edge, *swings):
+    return [line.replace(" = ", f"_{edge} = ", 1) for line in gain_lines(*swings)]
+
+
+def test_band_takes_the_worse_edge_in_both_orders():
+    strong = (0.030, 0.040, -0.040, 0.030)   # 50 mV
+    weak = (0.015, 0.020, -0.020, 0.015)     # 25 mV, 6 dB less
+    for low, high in ((strong, weak), (weak, strong)):
+        lines = edge_lines("low", *low) + edge_lines("high", *high)
+        result = figures.band_gain(figures.read_figures(lines), ["low", "high"])
+        assert result["gain_db"] == pytest.approx(20 * math.log10(25), abs=1e-6)
+        assert max(result["gain_low_db"], result["gain_high_db"]) == pytest.approx(20 * math.log10(50), abs=1e-6)
+
+
+def test_band_takes_the_worse_mismatch_in_both_orders():
+    matched = (0.030, 0.040, -0.040, 0.030)
+    unequal = (0.050, 0.0, 0.0, 0.025)
+    for low, high in ((matched, unequal), (unequal, matched)):
+        lines = edge_lines("low", *low) + edge_lines("high", *high)
+        result = figures.band_gain(figures.read_figures(lines), ["low", "high"])
+        assert result["iq_mismatch_db"] == pytest.approx(20 * math.log10(2), abs=1e-6)
+
+
+def test_band_fails_on_a_missing_edge():
+    lines = edge_lines("low", 0.030, 0.040, -0.040, 0.030)
+    with pytest.raises(figures.MeasureError):
+        figures.band_gain(figures.read_figures(lines), ["low", "high"])
+
+
 def test_dead_receiver_fails():
     with pytest.raises(figures.MeasureError):
         figures.conversion_gain(figures.read_figures(gain_lines(0.0, 0.0, 0.0, 0.0)))
