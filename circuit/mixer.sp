@@ -20,8 +20,10 @@ xmstack vstack vstack vss vss sg13_lv_nmos w=3u l=0.4u ng=1 as=0.87p ad=0.87p ps
 xcsw vsw vss cap_cmim w=12u l=12u   $ holds the switch gate level against LO feedthrough
 
 * TRANSCONDUCTOR
-xcrp rf_p gp cap_cmim w=20u l=20u   $ 600 fF, 8 % loss into the gate with its Miller part
-xcrn rf_n gn cap_cmim w=20u l=20u
+xcrp rf_p gp cap_cmim w=26u l=26u   $ 1 pF, 5 % loss into the gate with its Miller part
+xcrn rf_n gn cap_cmim w=26u l=26u
+xwgp gp vss cparasitic c=8f   $ bottom plate of the coupling MIM
+xwgn gn vss cparasitic c=8f
 xrgp ib gp vss rppd w=0.5u l=77u b=0   $ 40 kohm, far above the gate reactance at 1.84 GHz
 xrgn ib gn vss rppd w=0.5u l=77u b=0
 xmgp xp gp vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=4.64p ad=3.48p ps=34.3u pd=25.7u   $ 50 uA, with 24 % more gm at ss_cold than 0.4 um of the same gate area
@@ -32,8 +34,8 @@ xclp lo_p sp cap_cmim w=10u l=10u   $ 150 fF against about 20 fF of gate and wir
 xcln lo_n sn cap_cmim w=10u l=10u
 xrsp vsw sp vss rppd w=0.5u l=23u b=0   $ 12 kohm and 2 ns, so the gate level settles a few ns after the LO starts
 xrsn vsw sn vss rppd w=0.5u l=23u b=0
-xwsp sp vss cparasitic c=5f
-xwsn sn vss cparasitic c=5f
+xwsp sp vss cparasitic c=7f   $ 5 fF of wire and the coupling MIM's bottom plate
+xwsn sn vss cparasitic c=7f
 
 * SWITCHES
 xms1 bb_p sp xp vss sg13_lv_nmos w=8u l=0.25u ng=2 as=1.74p ad=1.74p ps=12.87u pd=12.87u   $ long enough that length spread stays out of the parked offset
@@ -42,11 +44,13 @@ xms3 bb_p sn xn vss sg13_lv_nmos w=8u l=0.25u ng=2 as=1.74p ad=1.74p ps=12.87u p
 xms4 bb_n sp xn vss sg13_lv_nmos w=8u l=0.25u ng=2 as=1.74p ad=1.74p ps=12.87u pd=12.87u
 
 * LOAD
-xrlp vdd bb_p vss rppd w=1u l=23.1u b=0   $ 6 kohm, 0.3 V drop at 50 uA
-xrln vdd bb_n vss rppd w=1u l=23.1u b=0
+xrlp vdd bb_p vss rppd w=1u l=24.25u b=0   $ 6.3 kohm, 0.32 V drop at 50 uA, and no more so the on switch stays saturated at ff, 85 C
+xrln vdd bb_n vss rppd w=1u l=24.25u b=0
 * Plates alternate in direction so both outputs see the same bottom-plate load.
 xcp1 bb_p bb_n cap_cmim w=73u l=73u   $ four plates of 8 pF, 400 kHz with the loads and the 2 pF pins
 xcp2 bb_n bb_p cap_cmim w=73u l=73u
 xcp3 bb_p bb_n cap_cmim w=73u l=73u
 xcp4 bb_n bb_p cap_cmim w=73u l=73u
+xwbp bb_p vss cparasitic c=92f   $ two 73 um bottom plates on each output
+xwbn bb_n vss cparasitic c=92f
 .ends
