@@ -7,12 +7,43 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
+
+
+class Probe(NamedTuple):
+    kinds: tuple   # device kinds that may match
+    fixed: tuple   # (role, net) of the terminals that stay
+    moved: tuple   # (role, net) of the terminal that moves
+    side: str      # forward, return or sense
+
 
 # PROBES
 # A probe moves one terminal of one device from its net to a new net, NET_probe, and the injection
-# goes between the two. The last entry says which side of the break the moved terminal is on.
-LNA_PROBES = {"p": ("xrf_p", 2, "inv_p", "return"), "n": ("xrf_n", 2, "inv_n", "return")}
-BIAS_PROBES = {"core": ("xcore_n2", 2, "gate_n", "forward"), "ptat": ("xptat_n2", 2, "ptat_n", "forward")}
+# goes between the two. The device is found by the nets of its terminals, because an extracted netlist
+# renames every device. The side says which side of the break the moved terminal is on.
+LNA_PROBES = {
+    "p": Probe(("resistor",), (("end", "out_p"),), ("end", "inv_p"), "return"),
+    "n": Probe(("resistor",), (("end", "out_n"),), ("end", "inv_n"), "return"),
+}
+BIAS_PROBES = {
+    "core": Probe(("mos",), (("end", "gate_p"),), ("gate", "gate_n"), "forward"),
+    "ptat": Probe(("mos",), (("end", "ptat_drain"),), ("gate", "ptat_n"), "forward"),
+}
+
+# CURRENT SENSES
+# A sense moves the terminal of every matching device to KEY_sense, and a 0 V source from there reads
+# their current. The common-gate pair's whole current leaves each source node to vss.
+LNA_SENSES = {
+    "src_p": Probe(("resistor", "mos"), (("end", "src_p"),), ("end", "vss"), "sense"),
+    "src_n": Probe(("resistor", "mos"), (("end", "src_n"),), ("end", "vss"), "sense"),
+}
+
+# DEVICE KINDS
+# Drain and source are both ends, because extraction does not know which is which.
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+RESISTOR_MODELS = {"rppd", "rsil", "rhigh"}
+CAPACITOR_MODELS = {"cap_cmim", "cap_rfcmim", "cparasitic"}
+ROLES = {"mos": ("end", "gate", "end", "bulk"), "resistor": ("end", "end", "body"), "capacitor": ("plate", "plate")}
 
 # DECK NETS
 LNA_NETS = {"out_p": "lna_p", "out_n": "lna_n", "ib": "ib_dut", "vdd": "vdd_lna", "vss": "0"}
@@ -21,7 +52,7 @@ BIAS_OUTPUTS = ("ib_lna", "ib_loin", "ib_lat1", "ib_lat2", "ib_drvi", "ib_drvq",
 
 # ALIVE WINDOWS
 LNA_SUPPLY_MA = (0.5, 8.0)
-LNA_FOOTER = "xmfoot"   # carries both inverters
+COMMON_GATE_MA = (0.05, 3.0)   # each side
 INVERTER_MA = (0.1, 6.0)
 CORE_COPY_UA = (5.0, 20.0)
 PTAT_COPY_UA = (0.85, 3.4)
@@ -63,10 +94,112 @@ def find_subckt(text, name):
     raise MeasureError(f"subcircuit {name} has no .ends of its own")
 
 
-def probe_subckt(text, name, probes):
-    """The subcircuit renamed NAME_probe, each probe's terminal moved to NET_probe.
+def device(line):
+    """Name, kind and lower-case nets of an element line, or None for a line that holds no element."""
+    words = []
+    for word in line.split():
+        if word.startswith(("$", ";")):
+            break
+        words.append(word)
+    if not words or words[0][0] in "*.+":
+        return None
+    letter = words[0][0].lower()
+    if letter == "x":
+        end = next((k for k, word in enumerate(words) if "=" in word), len(words))
+        if end < len(words) and words[end].startswith("="):
+            end -= 1
+        model = words[end - 1].lower()
+        nets = words[1:end - 1]
+        kind = ("mos" if model in MOS_MODELS else "resistor" if model in RESISTOR_MODELS
+                else "capacitor" if model in CAPACITOR_MODELS else "other")
+    elif letter == "m":
+        kind, nets = "mos", words[1:5]
+    elif letter == "r":
+        kind, nets = "resistor", words[1:3]
+    elif letter == "c":
+        kind, nets = "capacitor", words[1:3]
+    else:
+        kind, nets = "other", []
+    return words[0], kind, [net.lower() for net in nets]
 
-    Returns the text, the new port list and, per probe, its forward and return nets."""
+
+def terminals_on(kind, nets, pattern):
+    """Terminal indices that carry each (role, net) of the pattern, one terminal each, or None."""
+    taken = []
+    for role, net in pattern:
+        hit = next((k for k, (own, on) in enumerate(zip(ROLES.get(kind, ()), nets))
+                    if own == role and on == net.lower() and k not in taken), None)
+        if hit is None:
+            return None
+        taken.append(hit)
+    return taken
+
+
+def resistor_chain(body, name, start, end):
+    """The segment at the end of a series chain of resistors from start to end, as locate returns it.
+
+    A layout folds a long resistor into segments, which extraction keeps as separate devices. A net
+    inside the chain may touch nothing but the two segment ends beside it (capacitors and resistor
+    bodies aside), or it is a circuit node and the chain is no resistor."""
+    start, end = start.lower(), end.lower()
+    elements = [(row, device(line)) for row, line in enumerate(body)]
+    touches = {}
+    segments = []
+    for row, element in elements:
+        if element is None:
+            continue
+        label, kind, nets = element
+        for role, net in zip(ROLES.get(kind, ("end",) * len(nets)), nets):
+            if role not in ("body", "plate"):
+                touches[net] = touches.get(net, 0) + 1
+        if kind == "resistor" and len(nets) >= 2:
+            segments.append((row, label, nets[0], nets[1]))
+    chains = []
+
+    def walk(net, used, path):
+        for row, label, first, second in segments:
+            if row in used or net not in (first, second):
+                continue
+            other = second if net == first else first
+            if other == end:
+                chains.append((row, 2 if second == end else 1, label, path + [label]))
+            elif other != start and touches.get(other) == 2:
+                walk(other, used | {row}, path + [label])
+
+    walk(start, frozenset(), [])
+    if len(chains) > 1:
+        names = "; ".join(" ".join(path) for *_, path in chains)
+        raise MeasureError(f"{len(chains)} resistor chains ({names}) join {start} and {end} in subcircuit {name}, not one")
+    return [(row, terminal, label) for row, terminal, label, _ in chains]
+
+
+def locate(body, name, probe):
+    """(row, word index) of the moved terminal of each device that the probe's nets pick."""
+    found = []
+    for row, line in enumerate(body):
+        element = device(line)
+        if element is None or element[1] not in probe.kinds:
+            continue
+        terminals = terminals_on(element[1], element[2], (*probe.fixed, probe.moved))
+        if terminals is not None:
+            found.append((row, terminals[-1] + 1, element[0]))
+    joined = " and ".join(net for _, net in (*probe.fixed, probe.moved))
+    if not found and probe.kinds == ("resistor",) and len(probe.fixed) == 1:
+        found = resistor_chain(body, name, probe.fixed[0][1], probe.moved[1])
+    if not found:
+        raise MeasureError(f"no {' or '.join(probe.kinds)} joins {joined} in subcircuit {name}")
+    if len(found) > 1 and probe.side != "sense":
+        names = ", ".join(element for _, _, element in found)
+        raise MeasureError(f"{len(found)} devices ({names}) join {joined} in subcircuit {name}, not one")
+    return [(row, terminal) for row, terminal, _ in found]
+
+
+def probe_subckt(text, name, probes):
+    """The subcircuit renamed NAME_probe, each probe's terminal moved to its new net.
+
+    A probe is a Probe, found by its nets, or a (device, terminal, net, side) tuple that names its device.
+    Returns the text, the new port list and, per probe, its forward and return nets (for a sense, its new
+    net and the net that it left)."""
     lines = find_subckt(text, name)
     header = lines[0].split()
     ports = header[2:]
@@ -75,24 +208,32 @@ def probe_subckt(text, name, probes):
     body = lines[1:-1]
     nets = {word.lower() for line in body for word in line.split()}
     added, sides = [], {}
-    for key, (device, terminal, node, side) in probes.items():
-        rows = [k for k, line in enumerate(body) if line.split() and line.split()[0].lower() == device]
-        if len(rows) != 1:
-            raise MeasureError(f"device {device} appears {len(rows)} times in subcircuit {name}, not once")
-        words = body[rows[0]].split()
-        if len(words) <= terminal or words[terminal] != node:
-            raise MeasureError(f"terminal {terminal} of {device} in {name} is not on net {node}")
-        moved = f"{node}_probe"
+    for key, probe in probes.items():
+        if isinstance(probe, Probe):
+            node, side = probe.moved[1], probe.side
+            moves = locate(body, name, probe)
+        else:
+            device_name, terminal, node, side = probe
+            rows = [k for k, line in enumerate(body) if line.split() and line.split()[0].lower() == device_name]
+            if len(rows) != 1:
+                raise MeasureError(f"device {device_name} appears {len(rows)} times in subcircuit {name}, not once")
+            moves = [(rows[0], terminal)]
+        if side not in ("forward", "return", "sense"):
+            raise MeasureError(f"probe {key} names no side of the break")
+        moved = f"{key}_sense" if side == "sense" else f"{node}_probe"
         if moved.lower() in nets or moved in ports:
             raise MeasureError(f"net {moved} already exists in subcircuit {name}")
-        if side not in ("forward", "return"):
-            raise MeasureError(f"probe {key} names no side of the break")
-        words[terminal] = moved
-        body[rows[0]] = " ".join(words)
+        for row, terminal in moves:
+            words = body[row].split()
+            if len(words) <= terminal or words[terminal].lower() != node.lower():
+                raise MeasureError(f"terminal {terminal} of {words[0]} in {name} is not on net {node}")
+            words[terminal] = moved
+            body[row] = " ".join(words)
+        nets.add(moved.lower())
         added.append(moved)
-        if node not in ports:
+        if node not in ports + added:
             added.append(node)
-        sides[key] = (moved, node) if side == "forward" else (node, moved)
+        sides[key] = (node, moved) if side == "return" else (moved, node)
     ports = ports + added
     text = "\n".join([f".subckt {name}_probe {' '.join(ports)}", *body, f".ends {name}_probe"]) + "\n"
     return text, ports, sides
@@ -236,12 +377,19 @@ def probe_nets(ports, sides, nets):
 
 def lna_deck(header, netlist, probe_file, ports, nets, probes):
     (forward_p, return_p), (forward_n, return_n) = probes["p"], probes["n"]
+    senses = "\n".join(f"vsense_{key} {probes[key][0]} {probes[key][1]} 0" for key in LNA_SENSES)
+    readings = "\n".join(f'let loops_{key}_ma = i(vsense_{key})*1000\necho "loops_{key}_ma = $&loops_{key}_ma"'
+                         for key in LNA_SENSES)
     sinks = "\n".join(f"xsink_{port} {port} {port} 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
                       for port in ("ib_loin", "ib_lat1", "ib_lat2", "ib_drvi", "ib_drvq", "ip_daci", "ip_dacq"))
     return f"""self-biased inverter loops of the LNA
 .include {header}
 .include {netlist}
 .include {probe_file}
+
+* An extracted rppd keeps its body on a net of its own with only a capacitor on it, so every node gets
+* a shunt to ground to give the operating point a solution. 1 Tohm is far above any node impedance here.
+.option rshunt=1e12
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {{vdd}}
@@ -275,6 +423,9 @@ cbb_in bb_in 0 2p
 cbb_qp bb_qp 0 2p
 cbb_qn bb_qn 0 2p
 
+* COMMON-GATE CURRENT
+{senses}
+
 * LOOP PROBES
 vinject_p {forward_p} {return_p} dc 0 ac 1
 vinject_n {forward_n} {return_n} dc 0 ac 1 180
@@ -288,10 +439,9 @@ set wr_vecnames
 op
 let loops_lna_ma = i(vlna)*1000
 let loops_ib_ua = i(vib)*1e6
-let loops_inverter_ma = @n.xdut.{LNA_FOOTER}.nsg13_lv_nmos[ids]*1000
 echo "loops_lna_ma = $&loops_lna_ma"
 echo "loops_ib_ua = $&loops_ib_ua"
-echo "loops_inverter_ma = $&loops_inverter_ma"
+{readings}
 
 * DIFFERENTIAL
 ac {LNA_SWEEP}
@@ -418,13 +568,21 @@ def worst_margin(results):
     return {"margin_deg": phase_margin, "crossover_mhz": crossover / 1e6, "gain_margin_db": gain_margin, "worst_mode": mode}
 
 
+def inverter_current(alive):
+    """The LNA's supply current less the common-gate pair's, in mA."""
+    return alive["loops_lna_ma"] - sum(alive[f"loops_{key}_ma"] for key in LNA_SENSES)
+
+
 def measure_lna(folder, header, netlist):
-    text, ports, sides = probe_subckt(netlist.read_text(), "lna", LNA_PROBES)
+    text, ports, sides = probe_subckt(netlist.read_text(), "lna", {**LNA_PROBES, **LNA_SENSES})
     (folder / "lna_probe.sp").write_text(text)
     nets, probes = probe_nets(ports, sides, LNA_NETS)
     output = run_ngspice(folder, "loops_lna.sp", lna_deck(header, netlist, folder / "lna_probe.sp", ports, nets, probes))
-    alive = read_values(output, ["loops_lna_ma", "loops_ib_ua", "loops_inverter_ma"])
+    alive = read_values(output, ["loops_lna_ma", "loops_ib_ua", *(f"loops_{key}_ma" for key in LNA_SENSES)])
     check_window("LNA supply current (mA)", alive["loops_lna_ma"], LNA_SUPPLY_MA)
+    for key in LNA_SENSES:
+        check_window(f"common-gate current from {key} (mA)", alive[f"loops_{key}_ma"], COMMON_GATE_MA)
+    alive["loops_inverter_ma"] = inverter_current(alive)
     check_window("inverter current (mA)", alive["loops_inverter_ma"], INVERTER_MA)
     check_window("LNA bias current (uA)", alive["loops_ib_ua"], CORE_COPY_UA)
     results = {}
@@ -478,7 +636,9 @@ def main():
         print(f"loops: {error}", file=sys.stderr)
         return 1
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"loops: LNA {lna_alive['loops_lna_ma']:.3g} mA, inverters {lna_alive['loops_inverter_ma']:.3g} mA, "
+    common_gate = sum(lna_alive[f"loops_{key}_ma"] for key in LNA_SENSES)
+    print(f"loops: LNA {lna_alive['loops_lna_ma']:.3g} mA, common gate {common_gate:.3g} mA, "
+          f"inverters {lna_alive['loops_inverter_ma']:.3g} mA, "
           f"{lna_alive['loops_ib_ua']:.3g} uA of bias, "
           f"core {bias_alive['loops_core_ua']:.3g} uA, PTAT {bias_alive['loops_ptat_ua']:.3g} uA, "
           f"worst LNA loop {lna['worst_mode']}, {used.ru_utime + used.ru_stime:.1f} CPU s", file=sys.stderr)

@@ -149,6 +149,139 @@ def test_probes_fit_the_circuits():
         loops.probe_subckt((ROOT / "circuit" / f"{cell}.sp").read_text(), cell, probes)
 
 
+# PROBES BY NETS
+def body(text):
+    return text.splitlines()[1:-1]
+
+
+def test_element_lines():
+    assert loops.device("X3 src_p gate_p drn_p vss sg13_lv_nmos w=2u l=0.13u ng=1") == ("X3", "mos", ["src_p", "gate_p", "drn_p", "vss"])
+    assert loops.device("xr1 Out mid vss rppd w = 0.5u l=10u   $ 5 kohm") == ("xr1", "resistor", ["out", "mid", "vss"])
+    assert loops.device("C12 out_p inv_p 0.3f") == ("C12", "capacitor", ["out_p", "inv_p"])
+    assert loops.device("xc1 out_p inv_p cap_cmim w=2u l=2u")[1] == "capacitor"
+    assert loops.device("* xr1 out mid vss rppd") is None
+    assert loops.device(".ends") is None
+
+
+SWAPPED = """.subckt core gate_p gate_n vdd vss
+X0 gate_n gate_p vdd vdd sg13_lv_pmos w=8u l=2u ng=1
+X1 source gate_n gate_p vss sg13_lv_nmos w=2u l=2u ng=1
+X2 gate_p sense gate_n vss sg13_lv_nmos w=1u l=1u ng=1
+X3 source vss a_10_20# rppd w=1u l=62u b=0
+.ends
+"""
+
+
+def test_probe_on_a_gate_takes_either_channel_end():
+    text, _, sides = loops.probe_subckt(SWAPPED, "core", {"core": loops.BIAS_PROBES["core"]})
+    assert "X1 source gate_n_probe gate_p vss sg13_lv_nmos" in text
+    assert "X2 gate_p sense gate_n vss" in text
+    assert sides == {"core": ("gate_n_probe", "gate_n")}
+
+
+def test_bias_probes_move_gates():
+    text, _, _ = loops.probe_subckt((ROOT / "circuit" / "bias.sp").read_text(), "bias", loops.BIAS_PROBES)
+    for net in ("gate_n", "ptat_n"):
+        lines = [line.split() for line in body(text) if f"{net}_probe" in line.split()]
+        assert len(lines) == 1 and lines[0].index(f"{net}_probe") == 2
+
+
+def test_senses_fit_the_lna():
+    _, ports, sides = loops.probe_subckt((ROOT / "circuit" / "lna.sp").read_text(), "lna", loops.LNA_SENSES)
+    assert ports[-2:] == ["src_p_sense", "src_n_sense"]
+    assert sides == {"src_p": ("src_p_sense", "vss"), "src_n": ("src_n_sense", "vss")}
+
+
+# EXTRACTED LNA
+EXTRACTED = (ROOT / "tests" / "cases" / "lna_extracted.sp").read_text()
+LNA_EDITS = {**loops.LNA_PROBES, **loops.LNA_SENSES}
+
+
+def with_line(extra, without=None):
+    lines = [line for line in EXTRACTED.splitlines() if without is None or not line.startswith(without + " ")]
+    return "\n".join(lines[:-1] + [extra, lines[-1]] if extra else lines) + "\n"
+
+
+def test_extracted_probes_found_by_nets():
+    text, ports, sides = loops.probe_subckt(EXTRACTED, "lna", LNA_EDITS)
+    assert ports == ["rf_p", "rf_n", "out_p", "out_n", "ib", "en", "vdd", "vss",
+                     "inv_p_probe", "inv_p", "inv_n_probe", "inv_n", "src_p_sense", "src_n_sense"]
+    assert sides["p"] == ("inv_p", "inv_p_probe") and sides["n"] == ("inv_n", "inv_n_probe")
+    moved = [line for line in body(text) if "_probe" in line]
+    assert moved == ["X95 out_p inv_p_probe a_2450_2420# rppd w=0.5u l=120u b=0",
+                     "X210 inv_n_probe out_n a_n3370_1900# rppd w=0.5u l=120u b=0"]
+    assert "C0 out_p inv_p 0.31f" in body(text)
+
+
+def test_extracted_sense_takes_only_the_paths_to_vss():
+    text, _, sides = loops.probe_subckt(EXTRACTED, "lna", LNA_EDITS)
+    sensed = [line for line in body(text) if "_sense" in line]
+    assert sensed == ["X147 src_p_sense src_p a_n690_n2460# rppd w=2u l=2.9u b=0",
+                      "X148 src_n src_n_sense a_n3510_n3260# rppd w=2u l=2.9u b=0"]
+    assert sides["src_p"] == ("src_p_sense", "vss")
+    assert "C4 src_p vss 8.4f" in body(text)
+
+
+def test_extracted_sense_takes_every_parallel_device():
+    extra = "X300 src_p vss a_30_40# rppd w=2u l=2.9u b=0\nX301 vss ib src_p vss sg13_lv_nmos w=1u l=0.5u ng=1"
+    text, _, _ = loops.probe_subckt(with_line(extra), "lna", LNA_EDITS)
+    sensed = [line.split()[0] for line in body(text) if "src_p_sense" in line.split()]
+    assert sorted(sensed) == ["X147", "X300", "X301"]
+    assert "X301 src_p_sense ib src_p vss sg13_lv_nmos w=1u l=0.5u ng=1" in text
+
+
+@pytest.mark.parametrize("extra", ["C99 out_p inv_p 0.3f", "X299 inv_p out_p cap_cmim w=2u l=2u",
+                                   "X299 out_p inv_p cparasitic c=1f", "X299 out_p inv_p vss sg13_lv_nmos w=1u l=0.13u ng=1"])
+def test_extracted_probe_ignores_other_devices(extra):
+    text, _, _ = loops.probe_subckt(with_line(extra), "lna", LNA_EDITS)
+    assert [line.split()[0] for line in body(text) if "inv_p_probe" in line.split()] == ["X95"]
+
+
+def test_extracted_probe_missing_fails():
+    with pytest.raises(loops.MeasureError, match="no resistor joins out_p and inv_p"):
+        loops.probe_subckt(with_line(None, without="X95"), "lna", LNA_EDITS)
+
+
+@pytest.mark.parametrize("extra", ["X299 out_p inv_p a_50_60# rppd w=0.5u l=120u b=0",
+                                   "X299 inv_p out_p a_50_60# rppd w=0.5u l=60u b=0", "R9 out_p inv_p 62k"])
+def test_extracted_probe_doubled_fails(extra):
+    with pytest.raises(loops.MeasureError, match="2 devices"):
+        loops.probe_subckt(with_line(extra), "lna", LNA_EDITS)
+
+
+# A feedback resistor folded into segments, as a drawn layout gives it
+SEGMENTS = ("X400 out_p net_a a_1# rppd w=0.5u l=30u b=0\nX401 net_b net_a a_2# rppd w=0.5u l=30u b=0\n"
+            "X402 net_b inv_p a_3# rppd w=0.5u l=30u b=0\nC40 net_a vss 0.4f\nC41 net_b out_p 0.2f")
+
+
+def test_segmented_feedback_resistor_moves_its_inv_end():
+    text, _, sides = loops.probe_subckt(with_line(SEGMENTS, without="X95"), "lna", LNA_EDITS)
+    assert [line for line in body(text) if "inv_p_probe" in line.split()] == ["X402 net_b inv_p_probe a_3# rppd w=0.5u l=30u b=0"]
+    assert sides["p"] == ("inv_p", "inv_p_probe")
+
+
+def test_segmented_chain_with_a_tap_is_no_resistor():
+    tapped = SEGMENTS + "\nX403 vss net_a vss vss sg13_lv_nmos w=1u l=0.13u ng=1"
+    with pytest.raises(loops.MeasureError, match="no resistor joins out_p and inv_p"):
+        loops.probe_subckt(with_line(tapped, without="X95"), "lna", LNA_EDITS)
+
+
+def test_two_segmented_chains_fail():
+    second = SEGMENTS.replace("X40", "X50").replace("net_a", "net_c").replace("net_b", "net_d").replace("C4", "C5")
+    with pytest.raises(loops.MeasureError, match="2 resistor chains"):
+        loops.probe_subckt(with_line(SEGMENTS + "\n" + second, without="X95"), "lna", LNA_EDITS)
+
+
+def test_extracted_sense_missing_fails():
+    with pytest.raises(loops.MeasureError, match="joins src_p and vss"):
+        loops.probe_subckt(with_line(None, without="X147"), "lna", LNA_EDITS)
+
+
+def test_inverter_current():
+    alive = {"loops_lna_ma": 2.96, "loops_src_p_ma": 0.61, "loops_src_n_ma": 0.59, "loops_ib_ua": 10.1}
+    assert loops.inverter_current(alive) == pytest.approx(1.76, abs=1e-9)
+
+
 # GARBLED OUTPUT
 def write_table(path, header, rows):
     path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
