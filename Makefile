@@ -2,6 +2,7 @@ CONFIG  := signoff/azofrontend.toml
 CORNER  ?= tt
 BUILD   := build
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 
 RTL     := rtl/cal_logic.sv
 COSIM   := bench/cal_logic_cosim.sv
@@ -23,18 +24,114 @@ $(BUILD)/rtl/cal_logic_reset.vvp: $(RTL) $(COSIM)
 	iverilog -g2012 -Wall -DHOLD_RESET -o $@ $(RTL) $(COSIM)
 
 # MAIN JOB: the whole receiver from enable at the typical corner
-startup: rtl
+startup: rtl layout
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 
 # ONE BENCH AT ONE CORNER: make sim BENCH=gain CORNER=ss_hot
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+
+# MISMATCH RECORDS
+# Each record holds 30 seeds of one bench at two or four corners, from a configuration that CI leaves out
+MISMATCH      := bench/mismatch.toml
+MISMATCH_WORK := $(BUILD)/mismatch_work
+SEEDS         := 30
+MISMATCH_JOBS ?= 2
+RECORD        := $(PYTHON) bench/sweep_stats.py --seeds $(SEEDS)
+
+.PHONY: mismatch mismatch_comparator mismatch_dac mismatch_offset_running mismatch_offset_parked
+
+sweep_command = signoff sim $(MISMATCH) $(1) --corner $(2) --samples $(SEEDS) -j $(MISMATCH_JOBS) --out $(MISMATCH_WORK)/$(1)/$(2)
+
+# A row that misses still leaves every seed's value in values.csv, so the sweep goes on to its record.
+# sweep_stats.py fails if any seed has no value.
+define sweep
+	rm -rf $(MISMATCH_WORK)/$(1)/$(2) $(MISMATCH_WORK)/$(1)/$(2).command $(MISMATCH_WORK)/$(1)/$(2).cpu
+	mkdir -p $(MISMATCH_WORK)/$(1)
+	/usr/bin/time -f '%U %S' -o $(MISMATCH_WORK)/$(1)/$(2).cpu $(call sweep_command,$(1),$(2)) \
+		|| test -s $(MISMATCH_WORK)/$(1)/$(2)/spec/values.csv
+	echo '$(call sweep_command,$(1),$(2))' > $(MISMATCH_WORK)/$(1)/$(2).command
+endef
+
+mismatch: mismatch_comparator mismatch_dac mismatch_offset_parked mismatch_offset_running
+
+mismatch_comparator:
+	$(call sweep,comparator_offset,tt)
+	$(call sweep,comparator_offset,ss_cold)
+	$(RECORD) --target "make $@" --out runs/comparator_offset.md --title "Comparator input offset" \
+		--about "The offset is bb_ip - bb_in at which the decision turns, found by bisection to 2 uV with the pins driven from 50 ohm at 0.85 V." \
+		--row comparator_offset $(MISMATCH_WORK)/comparator_offset/tt $(MISMATCH_WORK)/comparator_offset/ss_cold
+
+mismatch_dac:
+	$(call sweep,dac,ss_cold)
+	$(call sweep,dac,ss_hot)
+	$(RECORD) --target "make $@" --out runs/dac_step_range.md --title "Offset DAC step and range" \
+		--about "The step is the largest output step between adjacent codes, and the range the smaller of the two full-scale steps from mid-scale." \
+		--row dac_step_mismatch --row dac_range_mismatch $(MISMATCH_WORK)/dac/ss_cold $(MISMATCH_WORK)/dac/ss_hot
+
+mismatch_offset_running: rtl layout
+	$(call sweep,offset_running,tt)
+	$(call sweep,offset_running,ss_hot)
+	$(call sweep,offset_running,ss_cold)
+	$(call sweep,offset_running,ff_cold)
+	$(RECORD) --target "make $@" --out runs/offset_lo_running.md --title "Baseband offset before trim, LO running" \
+		--about "Whole receiver with the logic held in reset (mid-scale codes), RF quiet. The offset is bb_ip - bb_in from the load-node currents over 16 periods of the divided LO, each side times its own resistance." \
+		--row offset_running_i --row offset_running_q --pool --range-mv 60 \
+		$(MISMATCH_WORK)/offset_running/tt $(MISMATCH_WORK)/offset_running/ss_hot \
+		$(MISMATCH_WORK)/offset_running/ss_cold $(MISMATCH_WORK)/offset_running/ff_cold
+
+mismatch_offset_parked: layout
+	$(call sweep,offset_parked,tt)
+	$(call sweep,offset_parked,ss_hot)
+	$(RECORD) --target "make $@" --out runs/offset_lo_parked.md --title "Baseband offset before trim, LO parked" \
+		--about "Whole receiver at its operating point with the logic's reset outputs (mid-scale codes), RF quiet. The offset is bb_ip - bb_in." \
+		--row offset_parked_i --row offset_parked_q --pool --range-mv 60 \
+		$(MISMATCH_WORK)/offset_parked/tt $(MISMATCH_WORK)/offset_parked/ss_hot
+
+# CORNER CROSSINGS
+# Each block's shortest bench once at every crossing, from a configuration that CI leaves out
+CROSSINGS      := bench/crossings.toml
+CROSSING_WORK  := $(BUILD)/crossings
+CROSSING_JOBS  ?= 4
+CROSSING_NAMES := slow_cold fast_hot_low ss_bcs_hot ss_bcs_cold ff_wcs_hot_low ff_wcs_cold_high tt_hot_high
+CROSSING_BENCH := lna_noise lna_match gain psrr bias_start loops dac comparator lo_path
+
+.PHONY: crossings
+
+# psrr runs two mismatch seeds here (the least that signoff sim takes), and its record takes the worse.
+crossings: rtl layout
+	rm -rf $(CROSSING_WORK)
+	for bench in $(CROSSING_BENCH); do for corner in $(CROSSING_NAMES); do \
+		samples=$$(test $$bench = psrr && echo "--samples 2"); \
+		echo "signoff sim $(CROSSINGS) $$bench --corner $$corner $$samples -j 1 --out $(CROSSING_WORK)/$$bench/$$corner > $(CROSSING_WORK)/$$bench/$$corner.log 2>&1"; \
+	done; done > $(BUILD)/crossing_jobs.txt
+	for bench in $(CROSSING_BENCH); do mkdir -p $(CROSSING_WORK)/$$bench; done
+	xargs -P $(CROSSING_JOBS) -I{} sh -c '{} || true' < $(BUILD)/crossing_jobs.txt
+	mkdir -p runs
+	$(PYTHON) bench/crossings.py --config $(CROSSINGS) --work $(CROSSING_WORK) --out runs/crossings.md --command "make crossings"
 
 clean:
 	rm -rf $(BUILD)
+
+# LNA LAYOUT
+# The kit's PCells report bad parameters by printing and still draw, so any output fails the build.
+.PHONY: layout layout-plot
+
+layout: $(BUILD)/layout/lna.gds
+
+$(BUILD)/layout/lna.gds: layout/lna.py
+	@mkdir -p $(dir $@) $(BUILD)/layout/tmp
+	@rm -f $@
+	TMPDIR=$(abspath $(BUILD)/layout/tmp) $(PYTHON_EXE) layout/lna.py $@ > $(BUILD)/layout/lna.log 2>&1 \
+		|| { cat $(BUILD)/layout/lna.log; rm -f $@; exit 1; }
+	@if [ -s $(BUILD)/layout/lna.log ]; then cat $(BUILD)/layout/lna.log; rm -f $@; exit 1; fi
+	@test -s $@ || { echo "layout/lna.py wrote no $@"; exit 1; }
+
+layout-plot: $(BUILD)/layout/lna.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/lna_layout.png -rd width=900
