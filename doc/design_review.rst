@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first transistor cut. Each row is one failing case,
+The plan was reviewed before and during the first transistor cut, and again after it. Each row is one failing case,
 worked by hand or by a short simulation, with its fix and the run that now covers it. "Open" means
 the covering part is not built yet and the case stands on signoff/pending.
 
@@ -116,3 +116,114 @@ Second review
      - .ac of the baseband transimpedance with the switches steered, and the gain bench fails
        outside 280 to 520 kHz
      - gain bench at every corner
+
+Review of the first transistor cut
+----------------------------------
+
+The landed first cut was run at the crossings, and the revised plan was read against the
+specification and the tool. These are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ff, 1.08 V, 85 C with bcs passives the common-gate pair is in triode (97 mV across it),
+       S11 is -9.07 dB and the noise figure 4.13 dB; the MIM bottom plates make both worse
+     - serious
+     - R_L from 970 to 680 ohm, so (R_L + R_B) I is 0.63 V at tt; the bottom plates entered the
+       schematics as wire loads until the LNA was drawn; a PMOS beside R_L was tried and dropped
+       (design notes)
+     - project rows nf_fast_hot_low and s11_fast_hot_low (ff_cold at 1.08 V and 85 C, extracted
+       LNA); the crossing record
+   * - The ss_cold gain (28.4 dB, 28.07 dB at the 3.76 GHz edge) leaves no room for layout, and
+       the band edge is never simulated
+     - serious
+     - the gain bench takes the worse of the LO at 3.61 and 3.76 GHz; the inverter PMOS get a
+       forward-biased well held one threshold below vdd, which doubles their current at ss_cold;
+       the mixer coupling MIM went to 1 pF
+     - gain row, both LO edges, extracted LNA; bench/figures.py tests of the worse edge in both
+       orders
+   * - The loops bench finds its probe and the inverter current by device names, which the
+       extracted LNA renumbers
+     - serious
+     - the feedback resistor is found by its nets (out_p, inv_p), and the inverter current is the
+       LNA supply current less the current into src_p and src_n from vss
+     - loops bench on the extracted LNA at every corner; tests on a renumbered netlist in
+       tests/cases
+   * - A fault that must move a figure of the model, rerun over every corner and sample, would
+       break the CPU budget
+     - serious
+     - this cut's faults aim at short benches (the LNA's circuit fault at lna_noise, its layout
+       fault at LVS); the model's fault comes with the model
+     - CPU time in the README
+   * - The sweeps that the design rests on (mixer parked offset, comparator sigma) have no deck,
+       and the crossing row quotes a figure of the first LNA sizing
+     - serious
+     - make targets with their decks (bench/mismatch.toml) and records in runs/; make crossings
+       and runs/crossings.md; the stale row left signoff/pending
+     - runs/comparator_offset.md, runs/dac_step_range.md, runs/offset_lo_parked.md,
+       runs/offset_lo_running.md, runs/crossings.md
+   * - The model's parameters lack the rounding unit, which would make the model's search truncate
+     - minor
+     - open: the model is not built
+     - signoff/pending (model)
+   * - The on-switch saturation margin at ff, 1.08 V, 85 C is 0.088 V against the plan's 0.15 V
+     - minor
+     - none; the gain holds there
+     - the crossing record (gain bench's switch margin)
+   * - Supply power follows the self-biased inverters, 12.6 mW at ff_cold against 8.2 mW at tt
+     - minor
+     - none; power is a row at tt only
+     - gain bench's power at every corner, README results table
+
+Review of the revised LNA
+-------------------------
+
+The revision that followed (a forward-biased well under the inverter PMOS, a smaller R_L, a larger
+mixer coupling MIM) changes the plan, so it was read again by a reviewer who had no part in it, with
+the specification, the plan, the revised circuit and the project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With the drawn LNA the gain is 27.91 dB at ss_cold with the LO at 3.76 GHz; the wiring on
+       the inverter inputs, drains and outputs costs 1.7 dB of LNA gain
+     - serious
+     - wider inverters and a stronger well bias; 1 pF mixer coupling; 6.3 kohm mixer loads with the
+       DAC current scaled to keep its step
+     - gain row at every corner on the extracted LNA
+   * - The loops bench stops on the drawn LNA, whose feedback resistors are four series segments
+     - serious
+     - the probe follows a series chain of resistor segments whose inner nets touch nothing else
+     - loops bench on the extracted LNA; tests of a segmented chain, a tapped chain and two chains
+   * - (R_L + R_B) I is 0.69 V at tt, not 0.63 V, because the pair carries 0.626 mA
+     - moderate
+     - R_L to 590 ohm, (R_L + R_B) I is 0.635 V at tt; a wider pair and inverters recover the
+       noise figure
+     - operating point of the pair printed by the review's deck; nf and s11 rows at ff, 1.08 V,
+       85 C
+   * - The gain bench's second LO edge starts with the DAC codes at 000000, because a second
+       transient starts the logic table without its reset outputs
+     - moderate
+     - each transient of gain and psrr follows a reset, and both benches check that the codes stay
+       at mid-scale in every window
+     - gain and psrr benches (codes checked in each window)
+   * - The forward-biased well is tied through a diode, not to vdd, so less current drawn from the
+       well forward-biases the parasitic PNP
+     - minor
+     - the diode carries 4 uA, so its tie is near 9 kohm; no latch was shown without a substrate model
+     - none
+   * - The mixer transconductor margin is 46.6 mV at ss_cold against the plan's 50 mV
+     - minor
+     - none in this revision; the switch-gate level that would raise it lowers the on-switch margin
+       at ff, 1.08 V, 85 C
+     - gain bench's transconductor margin at every corner

@@ -1,6 +1,8 @@
 # Design notes
 
-Each entry is a failure met while the first transistor cut was built, with its cause and the fix that went in. Every figure is from the schematic at the corner named. Figures come from the block's own bench (lna_noise and lna_match for the LNA, lo_path for the LO path and mixer, bias_start, dac and comparator for the bias, DAC and comparator), or from the receiver benches (startup, trim, gain, psrr, loops) where they name one. Run them with `make sim BENCH=... CORNER=...`. The mismatch sigmas of the mixer offset and of the comparator come from fixed-seed sweeps of the block alone. Those sweeps were run by hand while designing, and their decks are not in the repository.
+Each entry is a failure met while the receiver was built, with its cause and the fix that went in. Every figure is from the schematic at the corner named unless it says extracted. Figures come from the block's own bench (lna_noise and lna_match for the LNA, lo_path for the LO path and mixer, bias_start, dac and comparator for the bias, DAC and comparator), or from the receiver benches (startup, trim, gain, psrr, loops) where they name one. Run them with `make sim BENCH=... CORNER=...`.
+
+The first cut's mismatch sigmas (12 mV for the mixer alone parked, 1.1 mV for the comparator over 24 seeds) came from sweeps run by hand whose decks were not kept. The records in runs/ replace them (`make mismatch`): the comparator's offset sigma is 1.08 mV at tt and 1.07 mV at ss_cold over 30 seeds, and the whole receiver's parked offset sigma is about 10 mV.
 
 ## LNA
 
@@ -50,3 +52,23 @@ Each entry is a failure met while the first transistor cut was built, with its c
 - **Loop margin read from a driven RF port.** A first margin deck kept the 1 V AC source at the RF input, which gave 66 deg. With the source quiet the margin is 98 deg, which the loops bench reproduces.
 - **Phase margin arithmetic accepted a loop of the wrong sign.** 180 deg minus the absolute phase gave 127 deg for positive feedback. The loops bench now requires the phase at the bottom of the sweep to be near 0 deg for the LNA and near 180 deg for the bias loops.
 - **Parked LO pulse slowed every run.** A flat pulse source still puts a breakpoint at each of its edges, which held the time step near 15 ps through the whole 47 us startup run. The parked LO pulse gets a one-second period.
+
+## Corners with room for layout
+
+These entries come from the second pass over the corners and crossings, before and while the LNA was drawn. Figures marked scratch come from exploratory runs of the LNA benches with a copy of the LNA whose sizes were deck parameters and whose wire loads included the MIM bottom plates (90 fF on each RF pin, 43 fF on each source, 19 fF on each inverter input); those copies are not kept. The others come from the project's benches through `signoff sim ... --schematic`.
+
+- **Common-gate stack out of saturation at ff, 1.08 V, 85 C with bcs passives.** The constant-gm current reaches 1.3 times typical there and (R_L + R_B) I was 0.82 V at tt, so the pair sat 73 mV into triode (scratch) and S11 was -9.1 dB. R_L went from 970 to 680 ohm, which puts (R_L + R_B) I at 0.63 V at tt and leaves the pair 85 mV of margin at that crossing. The cost is noise: at ss_hot the scratch noise figure rose from 4.14 to 4.40 dB.
+- **A PMOS beside R_L raised the noise instead of lowering it.** The plan allowed a PMOS to carry part of the drain current so that R_L could stay large. With 0.13 to 0.2 mA in a 10 to 40 um PMOS at 0.5 um the scratch noise figure at ss_hot was 4.47 to 5.03 dB, against 4.28 dB without it at the same drop. Its channel noise sits on the same node as R_L's, and with 0.4 V across it the PMOS cannot reach the low gm/Id that would make it quieter than the resistor it replaces. A bypass capacitor on its gate changed nothing. It was dropped.
+- **Lower current in a wider common-gate pair raised the noise.** At 0.46 mA and 1.25 to 1.75 times the width, with the same R_L, the scratch noise figure at ss_hot was 4.59 to 4.64 dB against 4.14 dB, because the larger C_gs and C_gd load the source and feed the drain back. A length of 0.18 or 0.25 um was worse still (4.56 and 4.83 dB against 4.40 dB at the same R_L). Moving drop between R_B and R_L at a fixed total changed the noise figure by under 0.07 dB.
+- **Inverters starved at ss_cold.** The self-biased inverters carry 0.15 mA each at ss, 1.08 V, -20 C, against 0.87 mA at tt, and their gain falls from 16 to 8 dB. Longer inverter PMOS (0.2 and 0.25 um) and longer NMOS (0.25 and 0.3 um) did not raise the ss_cold gain and raised the ss_hot noise figure, wider inverters loaded the common-gate drain more than their gm returned, and neutralising capacitors across the inverters (from each input to the other output) raised the first-stage gain at tt but lowered the ss_cold gain and raised the noise figure. The fix is a forward-biased well: the inverter PMOS sit in their own well, held one PMOS threshold below vdd by a diode copy that draws about 1 uA. The forward bias is 0.53 V at ss_cold, 0.43 V at tt and 0.32 V at ff, 85 C, so it grows where the thresholds do, and the inverter current at ss_cold doubles to 0.30 mA. The LNA gain at ss_cold rose by 2.5 dB (scratch), and the noise figure at ss_hot fell by 0.13 dB.
+- **Mixers biased from the PTAT leg lost supply rejection.** Taking the mixer current from the PTAT leg holds the mixer drop at cold (0.76 instead of 0.68 of its typical current at ss_cold) and gave 0.8 dB more gain at ss_cold, but psrr fell from -47 to -32.5 dB at ss_cold, and a capacitor from the PTAT gate to vdd only brought it to -36.4 dB. A long copy of the PTAT gate also slowed its start-up from 1.7 to 6.2 us. The mixers stay on the constant-gm core. On top of the PTAT bias, a 6.6 kohm mixer load gave a further 0.8 dB at ss_cold but left the on switch 3 mV from triode at ff, 1.08 V, 85 C, and was not kept either.
+- **Mixer coupling capacitor.** The coupling MIM from the LNA into each transconductor gate went from 600 fF to 1 pF, which gives 0.15 dB at ss_cold.
+
+## The drawn LNA
+
+- **The first floor plan cost too much.** With the input and cross-coupling plates in columns apart from the devices, the extraction put 143 fF on each source, 52 fF on each gate, 38 fF on each drain and 29 fF on each output, against the few fF that the schematic had carried. At ss_hot the noise figure rose from 3.92 to 4.47 dB, the LNA gain fell by 2.4 dB, and S11 at tt went from -13.1 to -10.75 dB. The second floor plan puts each stage in two facing rows around one drain channel, the cross-coupling plates under the pair, the coupling plates at its sides and every plate on a single via stack at its inner edge, with the feedback resistors under the coupling plates. The totals are now 114 fF on each source, 39 on each gate, 29 on each drain, 42 on each inverter input and 15 on each output, and the layout costs 0.34 dB of noise figure and 1.6 dB of gain at ss_hot. Part of it cannot go: each MIM top plate carries its TopMetal1 edge to substrate, and the 56 drain-source strip pairs of the common-gate devices couple about 10 fF on their own.
+- **Gain at ss_cold on the drawn LNA.** The extracted gain was 27.91 dB at ss_cold with the LO at 3.76 GHz. The drain node is capacitive at 1.84 GHz, so R_L is no lever (back at 970 ohm it gave 0.4 dB). The fixes were a stronger well bias (4 uA in the diode, 0.04 V more forward bias), wider inverters (24 and 28 fingers), a 1 pF mixer coupling MIM (0.15 dB) and 6.3 kohm mixer loads (0.4 dB), with the DAC's PTAT copy scaled to 0.95 so that its step in mV stays where it was. A 6.5 kohm load gave 0.7 dB but left the on switch in triode at ff, 1.08 V, 85 C.
+- **The headroom rule was missed by 50 mV.** The scratch copy that sized R_L carried 0.59 mA, but the circuit's replica gives the pair 0.626 mA, so (R_L + R_B) I was 0.69 V at tt with R_L at 680 ohm. R_L went to 590 ohm (0.635 V at tt), which raised the extracted noise figure at ss_hot to 4.51 dB. A wider pair (56 fingers, with its replica), the wider inverters and the stronger well bias brought it back to 4.44 dB, for 0.5 dB of S11 at ss_hot.
+- **Feedback resistors in segments.** The layout folds each 62 kohm feedback resistor into four segments, which the extraction keeps as four devices, so the loops bench found no resistor from out_p to inv_p. The bench now follows a series chain of resistors whose inner nets touch nothing else.
+- **DAC codes in the second transient.** In a deck with the logic's reset table, a second transient started with the codes at 000000, so the gain bench's second LO edge ran with 79 mV of DAC offset at tt. The gain came out right, because it is taken against the same window's quiet current, but the edge's operating point was wrong. gain and psrr now reset the circuit before each transient and check that the codes stay at mid-scale in every window.
+- **Supply rejection fell with this revision.** The parked part of psrr at ss_cold fell from -47 to -40 dB over the same three seeds, between the first cut's LNA and the drawn one with its wider inverters and the 1 pF mixer coupling. The inverter outputs sit near half of vdd and follow it, and the larger MIM passes more of that ripple into the transconductor gates, which is the likely path; the two changes were not run apart. The worst of three seeds is -36.2 dB against the -33 dB target and the -30 dB row.
