@@ -2,9 +2,9 @@
 
 azofrontend is an inductorless zero-IF receive front end for the LTE band 3 downlink (1805 to 1880 MHz, 200 kHz channel) on IHP SG13G2, for the NB-IoT modem of a wearable. A capacitor cross-coupled common-gate LNA with a self-biased inverter stage drives I and Q Gilbert mixers. The LO enters at twice the carrier and a CML divide-by-two makes the quadrature phases. Each mixer has rppd loads and a MIM capacitor that set the 400 kHz baseband pole, and a 6-bit current DAC that trims the baseband offset. At enable the bias starts, then a successive-approximation loop with one StrongARM comparator per channel calibrates the offset once, and the codes hold until the next enable.
 
-The LNA follows the two-stage topology of *Narrow-Band IoT Receiver and Ultra Wide-Band Transmitter* (N. S. Patil, IIT Madras, 2022), chapter 3: a capacitor cross-coupled stage, which gives Gm_eff = (1 + A) gm and a noise factor near 1 + gamma/2 without an inductor, then a self-biased CMOS inverter. Here the first stage is common-gate, biased through rppd resistors.
+The LNA follows the two-stage topology of *Narrow-Band IoT Receiver and Ultra Wide-Band Transmitter* (N. S. Patil, IIT Madras, 2022), chapter 3: a capacitor cross-coupled stage, which gives Gm_eff = (1 + A) gm and a noise factor near 1 + gamma/2 without an inductor, then a self-biased CMOS inverter. Here the first stage is common-gate, biased through rppd resistors, and the inverter PMOS sit in a well held one threshold below vdd, which doubles the self-biased inverters' current at ss, 1.08 V, -20 C.
 
-The blocks are hand-written SPICE subcircuits on sg13_lv MOS, rppd and cap_cmim (circuit/), and the calibration logic is synthesisable SystemVerilog (rtl/). The logic runs inside the transistor simulations through ngspice's d_cosim and Icarus Verilog, with kit standard cells on both sides of the bridges.
+The blocks are hand-written SPICE subcircuits on sg13_lv MOS, rppd and cap_cmim (circuit/), and the calibration logic is synthesisable SystemVerilog (rtl/). The LNA core is drawn by one klayout.db script (layout/lna.py, `make layout`), and every bench that contains the LNA simulates its extracted netlist. The logic runs inside the transistor simulations through ngspice's d_cosim and Icarus Verilog, with kit standard cells on both sides of the bridges.
 
 ```
  rf_p/rf_n ─[C]─ LNA: CG + cross-coupled C ── inverter stage ──┬── mixer I ──┬── bb_ip/bb_in
@@ -20,30 +20,42 @@ The blocks are hand-written SPICE subcircuits on sg13_lv MOS, rppd and cap_cmim 
 
 ## Results
 
-Every figure below is from the schematic, because no block is drawn yet, and from the `signoff run signoff/azofrontend.toml` inside one `bash .ci/run` of this commit on a clean clone (the same figures come from `signoff sim signoff/azofrontend.toml BENCH --corner CORNER`). The specification takes nf, s11 and gain from the extracted LNA, so for those three rows these are schematic figures only. A row that is not met, or whose bench or part is not built, stands on signoff/pending with its reason and best figure.
+The extracted rows come from `signoff run signoff/azofrontend.toml` inside one `bash .ci/run` on a clean clone of commit 43a13ba, whose circuits, benches and layout this commit keeps. There the LNA is its extracted layout and every other block its schematic, so a row marked schematic below holds no LNA. The schematic rows come from `signoff sim signoff/azofrontend.toml BENCH --corner CORNER --schematic`, where the LNA schematic carries no wire loads. Every figure of a whole-receiver bench contains the LNA. A row that is not met, or whose bench or part is not built, stands on signoff/pending with its reason and best figure.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| LNA noise figure at 1.84 GHz | 4.5 dB max | 3.23 dB | 3.96 dB | 3.58 dB | 2.83 dB | lna_noise |
-| S11, 1805 to 1880 MHz | -10 dB max | -13.1 dB | -11.5 dB | -12.6 dB | -13.5 dB | lna_match |
-| Conversion gain at zero IF | 28 dB min | 35.9 dB | 32.0 dB | 28.4 dB | 37.8 dB | gain |
-| I/Q gain mismatch (stretch) | 0.5 dB max | 0.004 dB | 0.033 dB | 0.107 dB | 0.021 dB | gain |
-| Baseband pole, switches steered | 280 to 520 kHz | 408 kHz | 338 kHz | 340 kHz | 502 kHz | gain |
-| Supply power, LO running | 12 mW max at tt | 8.23 mW | 5.80 mW | 3.71 mW | 12.6 mW | gain |
-| Supply rejection at 100 kHz, worst of 3 seeds | -30 dB max | -44.4 dB | -42.1 dB | -39.1 dB | -45.6 dB | psrr |
-| Offset after trim, startup, LO parked, 2 seeds | 8 mV max | 1.49, 1.03 mV | | | | startup |
-| Offset before trim, startup, LO parked, 2 seeds | | 5.25, 7.54 mV | | | | startup |
-| Offset before trim, LO running, worst of 2 seeds | | 6.55 mV | 9.67 mV | 6.73 mV | 4.74 mV | trim |
-| Bias settling from enable or a supply ramp | 4 us max | 1.70 us | 2.23 us | 1.94 us | 1.30 us | bias_start |
-| Beta multiplier loop gain | -3 dB max | -6.0 dB | -5.8 dB | -6.1 dB | -6.2 dB | loops |
-| Inverter stage phase margin | 45 deg min | 98.5 deg | 97.2 deg | 97.3 deg | 99.0 deg | loops |
-| Supply at cal_done after a 1 V/ms ramp and the enable pulse | 1.08 V min | 1.32 V | | | | power_up |
-| Codes held through a 1.32 V to 1.08 V step | 1 | 1 | | | | power_up |
-| Logic outputs unknown after reset, 37 checks | 0 | 0 | | | | logic (Icarus) |
+| Row | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|---|---|
+| LNA noise figure at 1.84 GHz | 4.5 dB max | schematic | 3.55 dB | 4.11 dB | 3.69 dB | 3.14 dB | lna_noise |
+| | | extracted | 3.76 dB | 4.44 dB | 4.02 dB | 3.29 dB | |
+| S11, 1805 to 1880 MHz | -10 dB max | schematic | -13.6 dB | -13.0 dB | -13.4 dB | -13.4 dB | lna_match |
+| | | extracted | -11.6 dB | -11.2 dB | -11.5 dB | -11.6 dB | |
+| Conversion gain at zero IF, worse of the LO at 3.61 and 3.76 GHz | 28 dB min | schematic | 35.8 dB | 33.1 dB | 30.1 dB | 37.4 dB | gain |
+| | | extracted | 34.7 dB | 31.5 dB | 28.4 dB | 36.5 dB | |
+| I/Q gain mismatch (stretch) | 0.5 dB max | extracted | 0.034 dB | 0.018 dB | 0.062 dB | 0.055 dB | gain |
+| Baseband pole, switches steered | 280 to 520 kHz | extracted | 389 kHz | 322 kHz | 324 kHz | 479 kHz | gain |
+| Supply power, LO running | 12 mW max at tt | extracted | 9.71 mW | 6.53 mW | 4.23 mW | 15.4 mW | gain |
+| Supply rejection at 100 kHz, worst of 3 seeds | -30 dB max | extracted | -41.0 dB | -37.3 dB | -36.2 dB | -42.1 dB | psrr |
+| Offset after trim, startup, LO parked, 2 seeds | 8 mV max | extracted | 0.62, 3.14 mV | | | | startup |
+| Offset before trim, startup, LO parked, 2 seeds | | extracted | 19.3, 12.2 mV | | | | startup |
+| Offset before trim, LO running, worse of 2 seeds | | extracted | 10.0 mV | 13.9 mV | 9.5 mV | 8.1 mV | trim |
+| Bias settling from enable or a supply ramp | 4 us max | schematic | 1.66 us | 2.19 us | 1.89 us | 1.27 us | bias_start |
+| Beta multiplier loop gain | -3 dB max | schematic | -6.0 dB | -5.8 dB | -6.1 dB | -6.2 dB | loops |
+| Inverter stage phase margin | 45 deg min | extracted | 93.4 deg | 92.9 deg | 92.8 deg | 93.9 deg | loops |
+| Noise figure and S11 at ff, 1.08 V, 85 C, bcs passives | 4.5 dB, -10 dB max | extracted | | | | 3.97 dB, -10.5 dB | lna_noise, lna_match |
+| Supply at cal_done after a 1 V/ms ramp and the enable pulse | 1.08 V min | schematic | 1.32 V | | | | power_up |
+| Codes held through a 1.32 V to 1.08 V step | 1 | schematic | 1 | | | | power_up |
+| Logic outputs unknown after reset, 37 checks | 0 | | 0 | | | | logic (Icarus) |
 
-The gain row has 0.4 dB of margin at ss_cold, where the constant-gm bias gives 6.9 uA instead of 10 uA and the LNA's self-biased inverters run at 1.08 V and -20 C. The ss_hot noise figure is within 0.04 dB of the 4.0 dB that the schematic is allowed before layout. Power is a row at tt only, and the ff_cold figure is shown for reference.
+Power is a row at tt only, and the other corners are shown for reference. The forward-biased well makes the LNA draw 4.2 mA at tt and 7.2 mA at ff_cold. The crossing at ff, 1.08 V, 85 C with bcs passives is kept as two rows of the project's configuration, because the first cut failed there.
 
-The startup run calibrates both channels on transistors with the LO parked. Its search starts 17.0 us after enable, each comparator strobe comes 3 us after its trial bit, and cal_done rises at 41.0 us. The trim row needs the codes that the model's calibration finds, so only the offset before trim is measured there yet.
+The narrowest margins are the gain at ss_cold (0.4 dB on the extracted LNA) and the noise figure at ss_hot (0.06 dB). The schematic misses the architecture's 4.0 dB schematic target at ss_hot by 0.11 dB, because the headroom rule for the common-gate stack holds R_L to 590 ohm (doc/design_notes.md). The startup run calibrates both channels on transistors with the LO parked. Its search starts 17.0 us after enable, each comparator strobe comes 3 us after its trial bit, and cal_done rises at 41.0 us. The trim row needs the codes that the model's calibration finds, so only the offset before trim is measured there yet.
+
+## The drawn LNA
+
+The LNA core is 313.8 by 147.4 um (46,254 um2), most of it MIM. The common-gate pair and the two inverters are interdigitated checkerboards with dummies at the row ends, the plates are mirror-symmetric about the centre line, the two sides' load and bias resistors sit side by side at the centre, and the feedback resistors lie mirrored under the coupling plates. `signoff run signoff/lna.toml` runs the kit's KLayout DRC (no errors), Magic and netgen LVS (a match) and a capacitance extraction (718 fF of wiring), and holds the noise row on the LNA alone with its real loads: 3.76, 4.44, 4.02 and 3.29 dB at tt, ss_hot, ss_cold and ff_cold. Two planted faults are caught there: the cross-coupling capacitors taken to their own side in schematic and drawing (the noise row, 19.8 dB), and a neutralising plate wired to its own side's source (LVS).
+
+![LNA layout](doc/lna_layout.png)
+
+The picture is drawn from build/layout/lna.gds by `make layout-plot`.
 
 ## Ports
 
@@ -68,28 +80,45 @@ The logic resets on enable low and releases through two flip-flops. It waits for
 
 ## Using it
 
-The project needs these tools: ngspice 45 with d_cosim and Icarus support, Icarus Verilog 13, Python 3 with pytest, and `signoff`, the sign-off command of this machine. signoff judges every row of the specification over the corners and mismatch, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed on signoff/pending.
+The project needs these tools: ngspice 45 with d_cosim and Icarus support, Icarus Verilog 13, KLayout's Python module with the IHP SG13G2 PCells (found through $PDK_ROOT), Python 3 with pytest, and `signoff`, the sign-off command of this machine. signoff judges every row of the specification over the corners and mismatch, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed on signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make startup` | the main job: the whole receiver from enable at the typical corner, two mismatch seeds, printing the offsets before and after trim, the codes and the time of cal_done |
-| `make test` | the tests of the measurement code and the loop arithmetic |
+| `make test` | the tests of the measurement code, the loop arithmetic and the records |
+| `make layout` | draws the LNA into build/layout/lna.gds; `make layout-plot` redraws doc/lna_layout.png |
 | `make sim BENCH=gain CORNER=ss_hot` | one bench at one corner |
 | `make sim BENCH=dac` (also comparator, lo_path) | a block bench: DAC range and step, comparator decisions at 0.5 mV, LO path phase, swing and switch margins; these hold no row of their own |
-| `make signoff` | `signoff run` on the whole configuration |
-| `bash .ci/run` | what CI runs: build, tests, signoff on every configuration, then the pending list; it fails on SIGNOFF FAIL or ERROR |
+| `make signoff` | `signoff run` on the receiver's configuration |
+| `make crossings` | each block's shortest bench once at the seven crossings of bench/crossings.toml, into runs/crossings.md |
+| `make mismatch` | the 30-seed records of bench/mismatch.toml into runs/: comparator offset, DAC step and range, offset before trim with the LO parked and running |
+| `bash .ci/run` | what CI runs: build, layout, tests, signoff on every configuration, then the pending list and the CPU time; it fails on SIGNOFF FAIL or ERROR |
+
+## Records
+
+These are outside CI. Each file in runs/ names the command that made it.
+
+| Record | Command | What it shows |
+|---|---|---|
+| runs/crossings.md | `make crossings` | each block's shortest bench at seven crossings of process, supply, temperature and passives; every limit of the specification holds, and six figures miss the architecture's tighter schematic targets with the drawn LNA: the noise figure at 85 C and 1.08 V (4.41 dB at ss with bcs passives, 4.06 dB at ff with wcs), S11 at 85 C and 1.08 V with bcs passives (-10.5 dB at ff, -10.6 dB at ss), the gain at ss, 1.08 V, -20 C with typical passives (29.4 dB) and the on-switch margin at ff, 1.08 V, 85 C (24 mV) |
+| runs/comparator_offset.md | `make mismatch_comparator` | comparator input offset over 30 seeds: sigma 1.08 mV at tt and 1.07 mV at ss_cold |
+| runs/dac_step_range.md | `make mismatch_dac` | DAC step and range over 30 seeds: the range is 63.0 mV on average and 61.2 mV at least at ss_cold, and the largest step 2.95 mV at ss_hot |
+| runs/offset_lo_parked.md | `make mismatch_offset_parked` | offset before trim with the LO parked over 30 seeds: sigma 12.4 mV at tt and 11.6 mV at ss_hot, 39.5 mV for the mean plus 3 sigma |
+| runs/offset_lo_running.md | `make mismatch_offset_running` | offset before trim with the LO running over 30 seeds at each of the four corners: the mean sits 4.8 to 10.0 mV below zero (the LO itself adds it), the sigma is 2.9 to 4.0 mV, and the mean plus 3 sigma is at most 22.6 mV (Q at ss_hot), 38 % of the 60 mV range; the least DAC range over its seeds is 61.2 mV at ss_cold, where this spread is 19.0 mV |
 
 ## CPU time
 
-The architecture's budget for CI simulations is 200 CPU-minutes. The whole CI run (`bash .ci/run` on a clean clone) took 35 to 38 CPU-minutes, 6.0 to 6.4 minutes on 8 cores, in the last two runs, nearly all of it in `signoff run`. An earlier run of the same benches, with other simulations sharing the machine, took 63.8 CPU-minutes and 10.5 minutes. The times per run at tt below are CPU time measured with `signoff sim`.
+The whole CI run (`bash .ci/run` on a clean clone of this work, with ../shared beside it, an empty HOME and CI=true) took 96.7 CPU-minutes, 17.8 minutes on 8 cores while a mismatch record shared the machine, against the 150 CPU-minutes that keep a 2-core machine well inside CI's two hours. The receiver's configuration takes nearly all of it, and the LNA's own configuration, with DRC, LVS, extraction, its noise row and its two faults, about 1 CPU-minute. The times per run below are CPU time at tt, measured with `signoff sim` and /usr/bin/time, with the LNA extracted.
 
 | Bench | Runs in signoff | CPU per run at tt |
 |---|---|---|
-| psrr | 12 (4 corners, 3 seeds) | 139 s |
-| gain | 4 | 146 s |
-| trim | 8 (4 corners, 2 seeds) | 84 s |
-| startup | 2 (tt, 2 seeds) | 95 s |
-| power_up | 1 | 188 s |
-| bias_start | 4 | 9 s |
-| loops | 4 | 4 s |
-| lna_noise, lna_match | 4 each | 1 s |
+| psrr | 12 (4 corners, 3 seeds) | 175 s |
+| gain (both LO edges) | 4 | 304 s |
+| trim | 8 (4 corners, 2 seeds) | 107 s |
+| startup | 2 (tt, 2 seeds) | 208 s |
+| power_up | 1 | 134 s |
+| bias_start | 4 | 6 s |
+| loops | 4 | 5 s |
+| lna_noise, lna_match | 5 each (4 corners and the crossing) | 2 s |
+
+The extracted LNA roughly doubles the time of a whole-receiver run: one trim run took 53 CPU-s with the LNA schematic and 107 CPU-s with it extracted (314 devices and 272 wiring capacitors against 32 devices in the schematic). Outside CI, `make crossings` took 30 minutes on 3 cores, and `make mismatch` about 4.5 CPU-hours, nearly all of it in the LO-running offset record (30 trim runs at each of four corners).

@@ -72,3 +72,7 @@ These entries come from the second pass over the corners and crossings, before a
 - **Feedback resistors in segments.** The layout folds each 62 kohm feedback resistor into four segments, which the extraction keeps as four devices, so the loops bench found no resistor from out_p to inv_p. The bench now follows a series chain of resistors whose inner nets touch nothing else.
 - **DAC codes in the second transient.** In a deck with the logic's reset table, a second transient started with the codes at 000000, so the gain bench's second LO edge ran with 79 mV of DAC offset at tt. The gain came out right, because it is taken against the same window's quiet current, but the edge's operating point was wrong. gain and psrr now reset the circuit before each transient and check that the codes stay at mid-scale in every window.
 - **Supply rejection fell with this revision.** The parked part of psrr at ss_cold fell from -47 to -40 dB over the same three seeds, between the first cut's LNA and the drawn one with its wider inverters and the 1 pF mixer coupling. The inverter outputs sit near half of vdd and follow it, and the larger MIM passes more of that ripple into the transconductor gates, which is the likely path; the two changes were not run apart. The worst of three seeds is -36.2 dB against the -33 dB target and the -30 dB row.
+
+## Mismatch and the DAC range
+
+The records in runs/ (`make mismatch`) hold 30 seeds each. With the LO running, the offset before trim has a systematic part that the LO itself adds: the mean is -4.8 to -10.0 mV at the four corners on both channels, while the parked mean is near zero. Its sigma is 2.9 to 4.0 mV, and the mean plus 3 sigma is at most 22.6 mV (Q at ss_hot). The DAC's range over its seeds is 61.2 mV at least, at ss_cold, where the running offset's mean plus 3 sigma is 19.0 mV, so the search has at least 42 mV to spare at every corner. With the LO parked the sigma is 12.4 mV at tt and 11.6 mV at ss_hot (37 to 40 mV for the mean plus 3 sigma), inside the 45 mV that the plan allows and inside the DAC range. The comparator's sigma is 1.08 mV at tt and 1.07 mV at ss_cold. The DAC's largest step is 2.95 mV at ss_hot against the 3.0 mV that the residual budget allows, and 4 of 30 seeds put its range under the plan's 62 mV schematic target at ss_cold (61.2 mV at least), though every seed holds the 60 mV row.
