@@ -45,7 +45,7 @@ xrf_n out_n inv_n vss rppd w=0.5u l=120u b=0
 * WELL BIAS
 * The inverter PMOS sit in their own well, held one PMOS threshold below vdd by a diode copy. The
 * forward bias grows as the threshold does, which gives the starved inverters about twice their current
-* at ss_cold and little more at ff (0.56 V at ss_cold, 0.47 V at tt, 0.36 V at ff, 85 C).
+* at ss_cold and little more at ff (0.59 V at ss_cold, 0.50 V at tt, 0.40 V at ff, 85 C).
 xmwell nwell nwell vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ same length as the inverter PMOS, so it tracks their threshold
 xmwsink nwell ib vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ about 4 uA, so the diode sits near its threshold
 

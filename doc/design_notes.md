@@ -57,7 +57,7 @@ The first cut's mismatch sigmas (12 mV for the mixer alone parked, 1.1 mV for th
 
 These entries come from the second pass over the corners and crossings, before and while the LNA was drawn. Figures marked scratch come from exploratory runs of the LNA benches with a copy of the LNA whose sizes were deck parameters and whose wire loads included the MIM bottom plates (90 fF on each RF pin, 43 fF on each source, 19 fF on each inverter input); those copies are not kept. The others come from the project's benches through `signoff sim ... --schematic`.
 
-- **Common-gate stack out of saturation at ff, 1.08 V, 85 C with bcs passives.** The constant-gm current reaches 1.3 times typical there and (R_L + R_B) I was 0.82 V at tt, so the pair sat 73 mV into triode (scratch) and S11 was -9.1 dB. R_L went from 970 to 680 ohm, which puts (R_L + R_B) I at 0.63 V at tt and leaves the pair 85 mV of margin at that crossing. The cost is noise: at ss_hot the scratch noise figure rose from 4.14 to 4.40 dB.
+- **Common-gate stack out of saturation at ff, 1.08 V, 85 C with bcs passives.** The constant-gm current reaches 1.3 times typical there and (R_L + R_B) I was 0.82 V at tt, so the pair sat 73 mV into triode (scratch) and S11 was -9.1 dB. R_L went from 970 to 680 ohm, which put (R_L + R_B) I at 0.63 V at tt in the scratch copy and left the pair 85 mV of margin at that crossing; the circuit itself needed 590 ohm (see the drawn LNA below). The cost is noise: at ss_hot the scratch noise figure rose from 4.14 to 4.40 dB.
 - **A PMOS beside R_L raised the noise instead of lowering it.** The plan allowed a PMOS to carry part of the drain current so that R_L could stay large. With 0.13 to 0.2 mA in a 10 to 40 um PMOS at 0.5 um the scratch noise figure at ss_hot was 4.47 to 5.03 dB, against 4.28 dB without it at the same drop. Its channel noise sits on the same node as R_L's, and with 0.4 V across it the PMOS cannot reach the low gm/Id that would make it quieter than the resistor it replaces. A bypass capacitor on its gate changed nothing. It was dropped.
 - **Lower current in a wider common-gate pair raised the noise.** At 0.46 mA and 1.25 to 1.75 times the width, with the same R_L, the scratch noise figure at ss_hot was 4.59 to 4.64 dB against 4.14 dB, because the larger C_gs and C_gd load the source and feed the drain back. A length of 0.18 or 0.25 um was worse still (4.56 and 4.83 dB against 4.40 dB at the same R_L). Moving drop between R_B and R_L at a fixed total changed the noise figure by under 0.07 dB.
 - **Inverters starved at ss_cold.** The self-biased inverters carry 0.15 mA each at ss, 1.08 V, -20 C, against 0.87 mA at tt, and their gain falls from 16 to 8 dB. Longer inverter PMOS (0.2 and 0.25 um) and longer NMOS (0.25 and 0.3 um) did not raise the ss_cold gain and raised the ss_hot noise figure, wider inverters loaded the common-gate drain more than their gm returned, and neutralising capacitors across the inverters (from each input to the other output) raised the first-stage gain at tt but lowered the ss_cold gain and raised the noise figure. The fix is a forward-biased well: the inverter PMOS sit in their own well, held one PMOS threshold below vdd by a diode copy that draws about 1 uA. The forward bias is 0.53 V at ss_cold, 0.43 V at tt and 0.32 V at ff, 85 C, so it grows where the thresholds do, and the inverter current at ss_cold doubles to 0.30 mA. The LNA gain at ss_cold rose by 2.5 dB (scratch), and the noise figure at ss_hot fell by 0.13 dB.
@@ -75,4 +75,4 @@ These entries come from the second pass over the corners and crossings, before a
 
 ## Mismatch and the DAC range
 
-The records in runs/ (`make mismatch`) hold 30 seeds each. With the LO running, the offset before trim has a systematic part that the LO itself adds: the mean is -4.8 to -10.0 mV at the four corners on both channels, while the parked mean is near zero. Its sigma is 2.9 to 4.0 mV, and the mean plus 3 sigma is at most 22.6 mV (Q at ss_hot). The DAC's range over its seeds is 61.2 mV at least, at ss_cold, where the running offset's mean plus 3 sigma is 19.0 mV, so the search has at least 42 mV to spare at every corner. With the LO parked the sigma is 12.4 mV at tt and 11.6 mV at ss_hot (37 to 40 mV for the mean plus 3 sigma), inside the 45 mV that the plan allows and inside the DAC range. The comparator's sigma is 1.08 mV at tt and 1.07 mV at ss_cold. The DAC's largest step is 2.95 mV at ss_hot against the 3.0 mV that the residual budget allows, and 4 of 30 seeds put its range under the plan's 62 mV schematic target at ss_cold (61.2 mV at least), though every seed holds the 60 mV row.
+The records in runs/ (`make mismatch`) hold 30 seeds each. With the LO running, the offset before trim has a systematic part that the LO itself adds: the mean is -4.8 to -10.0 mV at the four corners on both channels, while the parked mean is near zero. Its sigma is 2.9 to 4.0 mV, and the mean plus 3 sigma is at most 22.6 mV (Q at ss_hot). The DAC's range over its seeds is 61.2 mV at least, at ss_cold, where the running offset's mean plus 3 sigma is 19.0 mV, so the search has 42 mV to spare there, and 63 mV at ss_hot (85.9 mV of range at least against 22.6 mV). The DAC was not swept over seeds at tt and ff_cold. With the LO parked the sigma is 12.4 mV at tt and 11.6 mV at ss_hot (37 to 40 mV for the mean plus 3 sigma), inside the 45 mV that the plan allows and inside the DAC range. The comparator's sigma is 1.08 mV at tt and 1.07 mV at ss_cold. The DAC's largest step is 2.95 mV at ss_hot against the 3.0 mV that the residual budget allows, and 4 of 30 seeds put its range under the plan's 62 mV schematic target at ss_cold (61.2 mV at least), though every seed holds the 60 mV row.
