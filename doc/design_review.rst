@@ -134,7 +134,7 @@ specification and the tool. These are its findings.
    * - At ff, 1.08 V, 85 C with bcs passives the common-gate pair is in triode (97 mV across it),
        S11 is -9.07 dB and the noise figure 4.13 dB; the MIM bottom plates make both worse
      - serious
-     - R_L from 970 to 680 ohm, so (R_L + R_B) I is 0.63 V at tt; the bottom plates entered the
+     - R_L from 970 to 590 ohm, so (R_L + R_B) I is 0.635 V at tt; the bottom plates entered the
        schematics as wire loads until the LNA was drawn; a PMOS beside R_L was tried and dropped
        (design notes)
      - project rows nf_fast_hot_low and s11_fast_hot_low (ff_cold at 1.08 V and 85 C, extracted

@@ -47,7 +47,7 @@ The extracted rows come from `signoff run signoff/azofrontend.toml` inside one `
 
 Power is a row at tt only, and the other corners are shown for reference. The forward-biased well makes the LNA draw 4.2 mA at tt and 7.2 mA at ff_cold. The crossing at ff, 1.08 V, 85 C with bcs passives is kept as two rows of the project's configuration, because the first cut failed there.
 
-The narrowest margins are the gain at ss_cold (0.4 dB on the extracted LNA) and the noise figure at ss_hot (0.06 dB). The schematic misses the architecture's 4.0 dB schematic target at ss_hot by 0.11 dB, because the headroom rule for the common-gate stack holds R_L to 590 ohm (doc/design_notes.md). The startup run calibrates both channels on transistors with the LO parked. Its search starts 17.0 us after enable, each comparator strobe comes 3 us after its trial bit, and cal_done rises at 41.0 us. The trim row needs the codes that the model's calibration finds, so only the offset before trim is measured there yet.
+The narrowest margins are the gain at ss_cold (0.4 dB on the extracted LNA) and the noise figure at ss_hot (0.06 dB). The schematic misses the architecture's 4.0 dB schematic target at ss_hot by 0.11 dB, because the headroom rule for the common-gate stack holds R_L to 590 ohm (design notes, Corners with room for layout and The drawn LNA). The startup run calibrates both channels on transistors with the LO parked. Its search starts 17.0 us after enable, each comparator strobe comes 3 us after its trial bit, and cal_done rises at 41.0 us. The trim row needs the codes that the model's calibration finds, so only the offset before trim is measured there yet.
 
 ## The drawn LNA
 
