@@ -2,11 +2,12 @@ gain: whole receiver at zero IF with the LO at both band edges, windows with RF 
 
 .param vdd=1.2
 .param enable_at=0 lo_run=1 lo_freq=3.61g rf_emf=2.83m rf_phase=0 clock_run=0
-.param lo_low=3.61g lo_high=3.76g
+.param lo_low=3.61g lo_high=3.76g lo_centre=3.68g
 .include bench/harness.sp
 .csparam supply={vdd}
 .csparam lo_low={lo_low}
 .csparam lo_high={lo_high}
+.csparam lo_centre={lo_centre}
 .csparam rf_emf={rf_emf}
 
 * LOGIC HELD IN RESET
@@ -41,6 +42,7 @@ let pole_ok = 0
 ac dec 20 10k 10meg
 let z_i = mag(v(bb_ip) - v(bb_in))
 let z_q = mag(v(bb_qp) - v(bb_qn))
+wrdata baseband.txt z_i z_q
 meas ac z_i_low find z_i at=10k
 meas ac z_q_low find z_q at=10k
 let z_i_corner = z_i_low/sqrt(2)
@@ -64,7 +66,8 @@ let power_mw = 0
 let gm_sat_margin_v = 10
 let switch_sat_margin_v = 10
 let gate_swing_vppd = 10
-foreach edge low high
+set edges = ( low high )
+foreach edge $edges
   * reset brings back the logic table's reset outputs, which a second transient would otherwise start
   * without (codes 000000), and with it the steering resistors, which the transients must not see.
   reset

@@ -67,6 +67,14 @@ ac lin 1 1.84g 1.84g
 let gain_db = db(abs(v(xmix_i.gp, xmix_i.gn)/v(rf_p, rf_n)))
 echo "gain_db = $&gain_db"
 
+* GAIN FOR THE MODEL
+* From the RF pins to the mixer inputs, and the pins per unit of source EMF
+let lna_gain = v(lna_p, lna_n)/v(rf_p, rf_n)
+let a_lna_re = real(lna_gain)
+let a_lna_im = imag(lna_gain)
+let a_in = mag(v(rf_p, rf_n))
+print a_lna_re a_lna_im a_in
+
 * Noise factor from the input-referred noise with the source silent
 noise v(xmix_i.gp, xmix_i.gn) vemf lin 1 1.84g 1.84g
 setplot noise1

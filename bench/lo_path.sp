@@ -47,6 +47,13 @@ xwlin loi_n 0 cparasitic c=20f
 xwlqp loq_p 0 cparasitic c=20f
 xwlqn loq_n 0 cparasitic c=20f
 
+* RF PROBE
+* A tone at 9/8 of the carrier beats once over 8 divided periods from 8 ns. The beat in each
+* channel's load currents gives its conversion from the mixer inputs, as the model takes it.
+.param probe_freq={flo*9/16}
+bprobe_p 0 rf_p i=50u*sin(2*pi*{probe_freq}*time)
+bprobe_n 0 rf_n i=-50u*sin(2*pi*{probe_freq}*time)
+
 * MIXERS
 xmixi rf_p rf_n loi_p loi_n bb_ip bb_in ib_mixi en vdd 0 mixer
 xmixq rf_p rf_n loq_p loq_n bb_qp bb_qn ib_mixq en vdd 0 mixer
@@ -92,7 +99,8 @@ save @n.xmixi.xms1.nsg13_lv_nmos[ids] @n.xmixi.xms2.nsg13_lv_nmos[ids] @n.xmixi.
 save @n.xmixq.xms1.nsg13_lv_nmos[ids] @n.xmixq.xms2.nsg13_lv_nmos[ids] @n.xmixq.xms3.nsg13_lv_nmos[ids] @n.xmixq.xms4.nsg13_lv_nmos[ids]
 save @n.xmixi.xms1.nsg13_lv_nmos[vdss] @n.xmixi.xms2.nsg13_lv_nmos[vdss] @n.xmixi.xms3.nsg13_lv_nmos[vdss] @n.xmixi.xms4.nsg13_lv_nmos[vdss]
 save @n.xmixq.xms1.nsg13_lv_nmos[vdss] @n.xmixq.xms2.nsg13_lv_nmos[vdss] @n.xmixq.xms3.nsg13_lv_nmos[vdss] @n.xmixq.xms4.nsg13_lv_nmos[vdss]
-tran 1p 10.75n 0 2p
+save v(rf_p) v(rf_n)
+tran 1p 12.4n 0 2p
 
 * WINDOW OF FIVE DIVIDED PERIODS AFTER 8 NS
 let lo_period = 1/3.68e9
@@ -154,6 +162,37 @@ meas tran current_qn avg load_qn from=$&start to=$&stop
 let cm_i = $supply - ($r_ip*current_ip + $r_in*current_in)/2
 let cm_q = $supply - ($r_qp*current_qp + $r_qn*current_qn)/2
 let cm_out_v = min(cm_i, cm_q)
+
+* CONVERSION FROM THE MIXER INPUTS
+* Sine-referenced phasors: re is 2/T times the integral against sin, im against cos
+let conversion_to = start + 16*lo_period
+let conversion_span = conversion_to - start
+let w_probe = 2*pi*3.68e9*9/16
+let w_beat = 2*pi*3.68e9/16
+let mixer_in = v(rf_p) - v(rf_n)
+let beat_i = load_in - load_ip
+let beat_q = load_qn - load_qp
+let probe_sin = mixer_in*sin(w_probe*time)
+let probe_cos = mixer_in*cos(w_probe*time)
+let beat_i_cos = beat_i*cos(w_beat*time)
+let beat_i_sin = beat_i*sin(w_beat*time)
+let beat_q_cos = beat_q*cos(w_beat*time)
+let beat_q_sin = beat_q*sin(w_beat*time)
+foreach part probe_sin probe_cos beat_i_cos beat_i_sin beat_q_cos beat_q_sin
+  meas tran integral_$part integ $part from=$&start to=$&conversion_to
+end
+let probe_re = 2*integral_probe_sin/conversion_span
+let probe_im = 2*integral_probe_cos/conversion_span
+let beat_i_cos_part = 2*integral_beat_i_cos/conversion_span
+let beat_i_sin_part = 2*integral_beat_i_sin/conversion_span
+let beat_q_cos_part = 2*integral_beat_q_cos/conversion_span
+let beat_q_sin_part = 2*integral_beat_q_sin/conversion_span
+let r_ip = $r_ip
+let r_in = $r_in
+let r_qp = $r_qp
+let r_qn = $r_qn
+print probe_re probe_im beat_i_cos_part beat_i_sin_part beat_q_cos_part beat_q_sin_part
+print r_ip r_in r_qp r_qn current_ip current_in current_qp current_qn
 
 * SUPPLY CURRENT
 meas tran supply_avg avg i(vdd) from=$&start to=$&stop

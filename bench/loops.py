@@ -615,37 +615,46 @@ def spiceinit():
     raise MeasureError("SPICE_USERINIT_DIR holds no .spiceinit")
 
 
+def command_environment():
+    """The run's header, netlist and folder that signoff hands a command, with the start-up file
+    copied into the folder, where each deck runs."""
+    try:
+        paths = [Path(os.environ[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")]
+    except KeyError as missing:
+        raise MeasureError(f"{missing} is not set")
+    for path in paths:
+        if not path.exists():
+            raise MeasureError(f"{path} does not exist")
+    start_file = spiceinit()
+    if start_file.resolve() != (paths[2] / ".spiceinit").resolve():
+        shutil.copyfile(start_file, paths[2] / ".spiceinit")
+    return paths
+
+
+def report(tool, results, digits=6):
+    """The figures on stdout and the CPU time of the command's simulations on stderr."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{tool}: {used.ru_utime + used.ru_stime:.1f} CPU s", file=sys.stderr)
+    for name, value in results.items():
+        print(f"{name} = {value:.{digits}g}")
+
+
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    except KeyError as missing:
-        print(f"loops: {missing} is not set", file=sys.stderr)
-        return 2
-    try:
-        for path in (header, netlist, folder):
-            if not path.exists():
-                raise MeasureError(f"{path} does not exist")
-        start_file = spiceinit()
-        if start_file.resolve() != (folder / ".spiceinit").resolve():
-            shutil.copyfile(start_file, folder / ".spiceinit")
+        header, netlist, folder = command_environment()
         lna, lna_alive = measure_lna(folder, header, netlist)
         bias, bias_alive = measure_bias(folder, header, netlist)
     except MeasureError as error:
         print(f"loops: {error}", file=sys.stderr)
         return 1
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     common_gate = sum(lna_alive[f"loops_{key}_ma"] for key in LNA_SENSES)
     print(f"loops: LNA {lna_alive['loops_lna_ma']:.3g} mA, common gate {common_gate:.3g} mA, "
           f"inverters {lna_alive['loops_inverter_ma']:.3g} mA, "
           f"{lna_alive['loops_ib_ua']:.3g} uA of bias, "
           f"core {bias_alive['loops_core_ua']:.3g} uA, PTAT {bias_alive['loops_ptat_ua']:.3g} uA, "
-          f"worst LNA loop {lna['worst_mode']}, {used.ru_utime + used.ru_stime:.1f} CPU s", file=sys.stderr)
-    for name in ("margin_deg", "crossover_mhz", "gain_margin_db"):
-        print(f"{name} = {lna[name]:.4g}")
-    for name in ("bias_gain_db", "ptat_gain_db"):
-        print(f"{name} = {bias[name]:.4g}")
+          f"worst LNA loop {lna['worst_mode']}", file=sys.stderr)
+    report("loops", {**{name: lna[name] for name in ("margin_deg", "crossover_mhz", "gain_margin_db")},
+                     **{name: bias[name] for name in ("bias_gain_db", "ptat_gain_db")}}, digits=4)
     return 0
 
 

@@ -1,4 +1,4 @@
-trim: whole receiver with the LO running and the RF port quiet, baseband offset before and after trim
+offset_running: whole receiver with the LO running and the RF port quiet, baseband offset before trim
 
 .param enable_at=0 lo_run=1 lo_freq=3.68g rf_emf=0 rf_phase=0 clock_run=0
 .model cal_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_logic_reset.vvp"]

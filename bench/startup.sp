@@ -21,6 +21,7 @@ let supply = v(vdd)[0]
 let half = supply/2
 let code_i = 32*(v(code_i5) gt half) + 16*(v(code_i4) gt half) + 8*(v(code_i3) gt half) + 4*(v(code_i2) gt half) + 2*(v(code_i1) gt half) + (v(code_i0) gt half)
 let code_q = 32*(v(code_q5) gt half) + 16*(v(code_q4) gt half) + 8*(v(code_q3) gt half) + 4*(v(code_q2) gt half) + 2*(v(code_q1) gt half) + (v(code_q0) gt half)
+wrdata calibration.txt v(bb_ip)-v(bb_in) v(bb_qp)-v(bb_qn) code_i code_q v(xdut.strobe_int) v(cal_done)
 
 * SEQUENCE
 meas tran t_bias_ok when v(xdut.bias_ok)=$&half rise=1
