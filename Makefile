@@ -45,7 +45,7 @@ SEEDS         := 30
 MISMATCH_JOBS ?= 2
 RECORD        := $(PYTHON) bench/sweep_stats.py --seeds $(SEEDS)
 
-.PHONY: mismatch mismatch_comparator mismatch_dac mismatch_offset_running mismatch_offset_parked
+.PHONY: mismatch mismatch_comparator mismatch_dac mismatch_offset_running mismatch_offset_parked mismatch_calibration
 
 sweep_command = signoff sim $(MISMATCH) $(1) --corner $(2) --samples $(SEEDS) -j $(MISMATCH_JOBS) --out $(MISMATCH_WORK)/$(1)/$(2)
 
@@ -86,6 +86,22 @@ mismatch_offset_running: rtl layout
 		$(MISMATCH_WORK)/offset_running/tt $(MISMATCH_WORK)/offset_running/ss_hot \
 		$(MISMATCH_WORK)/offset_running/ss_cold $(MISMATCH_WORK)/offset_running/ff_cold
 
+# The calibration bench runs 12 seeds at each corner, about 100 CPU-seconds a run.
+CAL_SEEDS := 12
+
+mismatch_calibration: SEEDS := $(CAL_SEEDS)
+mismatch_calibration: rtl layout
+	$(call sweep,calibration,tt)
+	$(call sweep,calibration,ss_hot)
+	$(call sweep,calibration,ss_cold)
+	$(call sweep,calibration,ff_cold)
+	$(PYTHON) bench/sweep_stats.py --seeds $(CAL_SEEDS) --target "make $@" --out runs/calibration.md \
+		--title "Model calibration over seeds" \
+		--about "Each seed's parameters come from a parameter run of the whole receiver; the model then calibrates with the unchanged logic. The residual is the worse of I and Q after trim." \
+		--row offset_residual --row dac_range --row calibration_time \
+		$(MISMATCH_WORK)/calibration/tt $(MISMATCH_WORK)/calibration/ss_hot \
+		$(MISMATCH_WORK)/calibration/ss_cold $(MISMATCH_WORK)/calibration/ff_cold
+
 mismatch_offset_parked: layout
 	$(call sweep,offset_parked,tt)
 	$(call sweep,offset_parked,ss_hot)
@@ -93,6 +109,18 @@ mismatch_offset_parked: layout
 		--about "Whole receiver at its operating point with the logic's reset outputs (mid-scale codes), RF quiet. The offset is bb_ip - bb_in." \
 		--row offset_parked_i --row offset_parked_q --pool --range-mv 60 \
 		$(MISMATCH_WORK)/offset_parked/tt $(MISMATCH_WORK)/offset_parked/ss_hot
+
+# LINEARITY RECORD
+# The linearity bench at the four corners, then the model's gain against input power
+LINEARITY_WORK := $(BUILD)/linearity_record
+
+.PHONY: linearity_sweep
+
+linearity_sweep: rtl layout
+	rm -rf $(LINEARITY_WORK)
+	signoff sim $(CONFIG) linearity --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out $(LINEARITY_WORK) || true
+	$(PYTHON) bench/linearity_sweep.py --runs $(LINEARITY_WORK) --out runs/linearity.md \
+		--command "make linearity_sweep"
 
 # CORNER CROSSINGS
 # Each block's shortest bench once at every crossing, from a configuration that CI leaves out
@@ -135,3 +163,47 @@ $(BUILD)/layout/lna.gds: layout/lna.py
 
 layout-plot: $(BUILD)/layout/lna.gds
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/lna_layout.png -rd width=900
+
+# DATASHEET PLOTS
+# The curve benches of bench/curves.toml at the four corners, then doc/plots.py into doc/*.png.
+# A whole run takes about 57 CPU-minutes, 30 minutes with two simulations at once. Most of it is the
+# eight gain runs (about 5 CPU-minutes each): the LO pairs 3.61 and 3.76 GHz, and 3.66 and 3.71 GHz.
+# A call whose inputs have not changed since it last finished is not run again.
+CURVES        := bench/curves.toml
+CURVE_WORK    := $(BUILD)/curves
+CURVE_CORNERS := tt,ss_hot,ss_cold,ff_cold
+CURVE_JOBS    := 2
+PLOTS_VENV    := $(BUILD)/venv_plots
+CURVE_INPUTS  := $(CURVES) $(CONFIG) signoff/azofrontend.limits.toml $(wildcard circuit/*.sp) $(BUILD)/layout/lna.gds
+
+.PHONY: datasheet plots_venv
+
+datasheet: plots_venv $(CURVE_WORK)/lna.done $(CURVE_WORK)/gain_edges.done $(CURVE_WORK)/gain_middle.done $(CURVE_WORK)/startup.done
+	$(PLOTS_VENV)/bin/python doc/plots.py --lna $(CURVE_WORK)/lna --gain $(CURVE_WORK)/gain_edges $(CURVE_WORK)/gain_middle \
+		--startup $(CURVE_WORK)/startup --out doc
+
+plots_venv:
+	$(PLOTS_VENV)/bin/python -c "import matplotlib" 2>/dev/null \
+		|| { $(PYTHON) -m venv $(PLOTS_VENV) && $(PLOTS_VENV)/bin/pip install matplotlib; }
+
+# signoff sim empties its --out folder and refuses one that holds other files, so the mark that a
+# call finished sits beside its folder.
+define curve_run
+	rm -f $(CURVE_WORK)/$(1).done
+	mkdir -p $(CURVE_WORK)
+	signoff sim $(CURVES) $(2) -j $(CURVE_JOBS) --out $(CURVE_WORK)/$(1)
+	touch $(CURVE_WORK)/$(1).done
+endef
+
+$(CURVE_WORK)/lna.done: bench/lna_curves.sp $(CURVE_INPUTS)
+	$(call curve_run,lna,lna_curves --corner $(CURVE_CORNERS))
+
+$(CURVE_WORK)/gain_edges.done: bench/gain.sp bench/harness.sp bench/logic_reset.sp bench/figures.py $(CURVE_INPUTS)
+	$(call curve_run,gain_edges,gain_curve --corner $(CURVE_CORNERS))
+
+# Each --at takes one parameter, and commas in it would sweep that parameter.
+$(CURVE_WORK)/gain_middle.done: bench/gain.sp bench/harness.sp bench/logic_reset.sp bench/figures.py $(CURVE_INPUTS)
+	$(call curve_run,gain_middle,gain_curve --corner $(CURVE_CORNERS) --at lo_low=3.66g --at lo_high=3.71g)
+
+$(CURVE_WORK)/startup.done: bench/startup.sp bench/harness.sp bench/figures.py $(BUILD)/rtl/cal_logic.vvp $(CURVE_INPUTS)
+	$(call curve_run,startup,startup_curve --corner tt --samples 2)
