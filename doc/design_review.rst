@@ -227,3 +227,45 @@ the specification, the plan, the revised circuit and the project's benches.
      - none in this revision; the switch-gate level that would raise it lowers the on-switch margin
        at ff, 1.08 V, 85 C
      - gain bench's transconductor margin at every corner
+
+Review of the model and the calibration benches
+-----------------------------------------------
+
+The model, its parameter run, the calibration and trim commands, model_gain, linearity, the logic's
+self-checking bench and the logic's flow were read by one reviewer who had only the specification,
+the plan, the project and the tool's help. The reviewer ran Icarus on mutated copies of the logic and
+three ngspice runs of copied decks, and derived the rest by hand from the files and the tt runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The trim run read its currents with free pins that start at the parked LO's offset (15 mV on
+       tt seed 1), so after trim read -0.47 and +1.61 mV where clamped pins give -1.58 and +0.45 mV
+       and the model -1.58 and +0.53 mV
+     - serious
+     - the held run clamps its pins to their common mode as the parameter run does, and takes each
+       load resistance with the clamp current subtracted
+     - trim row at every corner; the model's residual is printed beside it
+   * - The compression fit is on the probe's LNA gain at 2.3 GHz while the model scaled it with the
+       in-band gain, which put the model's compression point about 2.5 dB low; the fit levels did not
+       bracket the fall
+     - minor
+     - the model takes the LNA gain of the fit's own small-signal window, and the levels are -20
+       and -14 dBm, on either side of the fall
+     - linearity bench; runs/linearity.md with the measured changes beside the model's
+   * - The logic bench returned without a failure when cal_done came before the thirteenth edge,
+       so a logic that decides every cycle lost 315 of its timing checks
+     - minor
+     - an early cal_done is a failure
+     - logic_bench row; a copy of the logic that decides every cycle now fails
+   * - The calibration bench costs about 100 CPU-seconds a run, 40 CPU-minutes for its 24 runs
+       against the plan's 30
+     - minor
+     - none beyond the shorter window, the longer step and the looser tolerance of the design
+       notes; the CI run stays within 150 CPU-minutes
+     - CPU time in the README
