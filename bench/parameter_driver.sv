@@ -16,9 +16,9 @@ module parameter_driver (
 
     // SCHEDULE
     // Times match bench/parameters.sp: the LO window up to 10 ns, every bit and the rounding unit
-    // high from 12 ns, every bit low from 24 ns, then mid-scale and a strobe every 100 ns from 40 ns.
+    // high from 12 ns, every bit low from 24 ns, then mid-scale and a strobe every 60 ns from 40 ns.
     // The weak tail integrates slowly at ss: with 8 ns strobes the decisions there followed the last
-    // one, while 40 ns and 160 ns gave the same offsets within 1 uV.
+    // one, while 24 ns, 40 ns and 160 ns gave the same offsets within 1 uV.
     initial begin
         code = MID_SCALE;
         rnd = 1'b0;
@@ -31,8 +31,8 @@ module parameter_driver (
         #4;
         forever begin
             strobe = 1'b1;
-            #40 strobe = 1'b0;
-            #60;
+            #24 strobe = 1'b0;
+            #36;
         end
     end
 

@@ -16,10 +16,10 @@
 * SCHEDULE
 * One transient: the LO runs for the window, 4 periods of the divided LO from 5 ns, and then parks
 * p low. The driver sets every bit high (12 to 24 ns), every bit low (24 to 36 ns), then mid-scale,
-* and strobes the comparators every 100 ns from 40 ns, each strobe 40 ns high.
+* and strobes the comparators every 60 ns from 40 ns, each strobe 24 ns high.
 .param carrier={lo_freq/2} window_periods=4 window_from=5n window_to={window_from + window_periods/carrier}
 .param lo_stop_pulses={floor(window_to*lo_freq) + 1}
-.param strobe_first=40n strobe_period=100n strobes=7 first_step_mv=3
+.param strobe_first=40n strobe_period=60n strobes=6 first_step_mv=3
 .csparam supply={vdd}
 .csparam carrier={carrier}
 .csparam window_from={window_from}
@@ -47,15 +47,15 @@ bprobe_n 0 rf_n i={-probe_emf/2/50}*sin(2*pi*{probe_freq}*time)*0.5*(1 - tanh((t
 
 * COMPARATOR BISECTION
 * trial holds the differential input in mV. In the reset half after strobe k a current pulse moves it
-* by first_step_mv/2^k against the decision. The pulse's area is 50 ns, which scales its height.
-vwindow window 0 pulse(0 1 {strobe_first + 45n} 1n 1n 49n {strobe_period})
+* by first_step_mv/2^k against the decision. The pulse's area is 30 ns, which scales its height.
+vwindow window 0 pulse(0 1 {strobe_first + 27n} 1n 1n 29n {strobe_period})
 bstep step 0 v={first_step_mv}*pow(0.5, floor((time - {strobe_first})/{strobe_period}))
 ctrial_i trial_i 0 1
 ctrial_q trial_q 0 1
 rtrial_i trial_i 0 1e12
 rtrial_q trial_q 0 1e12
-bupdate_i 0 trial_i i=(time > {strobe_first} ? 1 : 0)*v(window)*v(step)/50n*tanh(20*(v(xdut.cmp_in) - v(xdut.cmp_ip)))
-bupdate_q 0 trial_q i=(time > {strobe_first} ? 1 : 0)*v(window)*v(step)/50n*tanh(20*(v(xdut.cmp_qn) - v(xdut.cmp_qp)))
+bupdate_i 0 trial_i i=(time > {strobe_first} ? 1 : 0)*v(window)*v(step)/30n*tanh(20*(v(xdut.cmp_in) - v(xdut.cmp_ip)))
+bupdate_q 0 trial_q i=(time > {strobe_first} ? 1 : 0)*v(window)*v(step)/30n*tanh(20*(v(xdut.cmp_qn) - v(xdut.cmp_qp)))
 
 .control
 set num_threads=1
@@ -195,7 +195,7 @@ let held_q = v(xdut.cmp_qp) - v(xdut.cmp_qn)
 let weakest = supply
 let index = 0
 while index lt strobes
-  let held_at = strobe_first + index*strobe_period + 43n
+  let held_at = strobe_first + index*strobe_period + 26n
   meas tran held_i_now find held_i at=$&held_at
   meas tran held_q_now find held_q at=$&held_at
   let weakest = min(weakest, min(abs(held_i_now), abs(held_q_now)))

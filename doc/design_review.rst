@@ -263,8 +263,8 @@ three ngspice runs of copied decks, and derived the rest by hand from the files 
      - minor
      - an early cal_done is a failure
      - logic_bench row; a copy of the logic that decides every cycle now fails
-   * - The calibration bench costs about 100 CPU-seconds a run, 40 CPU-minutes for its 24 runs
-       against the plan's 30
+   * - The calibration bench costs 84 to 128 CPU-seconds a run at tt, about 43 CPU-minutes for its
+       25 runs against the plan's 30
      - minor
      - none beyond the shorter window, the longer step and the looser tolerance of the design
        notes; the CI run stays within 150 CPU-minutes

@@ -4,7 +4,9 @@ azofrontend is an inductorless zero-IF receive front end for the LTE band 3 down
 
 The LNA follows the two-stage topology of *Narrow-Band IoT Receiver and Ultra Wide-Band Transmitter* (N. S. Patil, IIT Madras, 2022), chapter 3: a capacitor cross-coupled stage, which gives Gm_eff = (1 + A) gm and a noise factor near 1 + gamma/2 without an inductor, then a self-biased CMOS inverter. Here the first stage is common-gate, biased through rppd resistors, and the inverter PMOS sit in a well held one threshold below vdd, which doubles the self-biased inverters' current at ss, 1.08 V, -20 C.
 
-The blocks are hand-written SPICE subcircuits on sg13_lv MOS, rppd and cap_cmim (circuit/), and the calibration logic is synthesisable SystemVerilog (rtl/). The LNA core is drawn by one klayout.db script (layout/lna.py, `make layout`), and every bench that contains the LNA simulates its extracted netlist. The logic runs inside the transistor simulations through ngspice's d_cosim and Icarus Verilog, with kit standard cells on both sides of the bridges.
+The blocks are hand-written SPICE subcircuits on sg13_lv MOS, rppd and cap_cmim (circuit/), and the calibration logic is synthesisable SystemVerilog (rtl/), which goes through the kit's stock OpenROAD flow (flow/). The LNA core is drawn by one klayout.db script (layout/lna.py, `make layout`), and every bench that contains the LNA simulates its extracted netlist. The logic runs inside the transistor simulations through ngspice's d_cosim and Icarus Verilog, with kit standard cells on both sides of the bridges. A real-number model of the receiver in SystemVerilog (model/) takes its parameters from transistor runs at each corner and seed, and runs the unchanged logic for the calibration.
+
+The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ```
  rf_p/rf_n ─[C]─ LNA: CG + cross-coupled C ── inverter stage ──┬── mixer I ──┬── bb_ip/bb_in
@@ -92,6 +94,9 @@ The project needs these tools: ngspice 45 with d_cosim and Icarus support, Icaru
 | `make signoff` | `signoff run` on the receiver's configuration |
 | `make crossings` | each block's shortest bench once at the seven crossings of bench/crossings.toml, into runs/crossings.md |
 | `make mismatch` | the 30-seed records of bench/mismatch.toml into runs/: comparator offset, DAC step and range, offset before trim with the LO parked and running |
+| `make mismatch_calibration` | the calibration bench over 12 seeds at each corner, into runs/calibration.md |
+| `make linearity_sweep` | the linearity bench at each corner and the model's gain against input power, into runs/linearity.md |
+| `make datasheet` | the curve benches of bench/curves.toml at the four corners and the datasheet's plots in doc/; it installs matplotlib into a venv under build/ |
 | `bash .ci/run` | what CI runs: build, layout, tests, signoff on every configuration, then the pending list and the CPU time; it fails on SIGNOFF FAIL or ERROR |
 
 ## Records

@@ -52,6 +52,7 @@ The first cut's mismatch sigmas (12 mV for the mixer alone parked, 1.1 mV for th
 - **Loop margin read from a driven RF port.** A first margin deck kept the 1 V AC source at the RF input, which gave 66 deg. With the source quiet the margin is 98 deg, which the loops bench reproduces.
 - **Phase margin arithmetic accepted a loop of the wrong sign.** 180 deg minus the absolute phase gave 127 deg for positive feedback. The loops bench now requires the phase at the bottom of the sweep to be near 0 deg for the LNA and near 180 deg for the bias loops.
 - **Shorter psrr windows failed again at ss_hot.** To save CPU time, the windows were moved to 24 LO periods (6.5 ns) after the LO starts. Two seeds at ss_cold read within 0.05 dB of the 13 ns windows, but one of three seeds at ss_hot read -24.3 dB against -37 to -40 dB. psrr keeps its 13 ns.
+- **Shorter gain windows moved the gain.** Windows of 4 RF periods instead of 8 (quiet, 0 deg and 90 deg) read 28.30 dB at ss_cold against 28.41 dB, and an I/Q mismatch of 0.23 dB against 0.06 dB, so the gain bench keeps its windows.
 - **Parked LO pulse slowed every run.** A flat pulse source still puts a breakpoint at each of its edges, which held the time step near 15 ps through the whole 47 us startup run. The parked LO pulse gets a one-second period.
 
 ## Corners with room for layout
@@ -80,13 +81,13 @@ The records in runs/ (`make mismatch`) hold 30 seeds each. With the LO running, 
 
 ## Model, calibration and trim
 
-The model's per-seed parameters come from one parameter run of the whole receiver (bench/parameters.sp): 5 ns of LO start-up, a window of 4 divided LO periods with a probe tone at 5/4 of the carrier, then the LO parked, the DAC at all bits high and all bits low, and seven comparator strobes. trim then holds the model's codes in a second run of the same netlist (bench/held.sp). These failures were met on the way.
+The model's per-seed parameters come from one parameter run of the whole receiver (bench/parameters.sp): 5 ns of LO start-up, a window of 4 divided LO periods with a probe tone at 5/4 of the carrier, then the LO parked, the DAC at all bits high and all bits low, and six comparator strobes. trim then holds the model's codes in a second run of the same netlist (bench/held.sp). These failures were met on the way.
 
 - **No codes at the operating point.** The co-simulated driver gives its outputs only once the transient runs, so the operating point saw codes 000000 and the free pins started about 50 mV apart, which the 400 kHz pole kept through the window. The node currents depend on the pin voltages (about 7 % of the load current a volt), so the offset before trim read 10.1 mV instead of 6.5 mV at tt on seed 1. The parameter run now clamps each pin through 1 S to its channel's common mode from the operating point on, so the currents are read with no differential voltage, as after trim, and takes each load resistance with the clamp's current subtracted. The held run takes its codes from a d_genlut table, which is valid at the operating point.
 - **After trim read at the parked offset.** An independent review of these benches found that the held run still left its pins free. They then start at the parked LO's offset at the held codes (15 mV on one seed), and the after-trim figure moved by 0.04 to 0.10 times that offset. On tt seed 1 it read -0.47 and +1.61 mV against -1.58 and +0.45 mV with the pins clamped, while the model's residual was -1.58 and +0.53 mV. The held run now uses the same clamps.
 - **Threshold check too tight.** The named switch's threshold differed by 1 uV between the parameter run and the held run, because their operating points differ slightly. Another seed moves it by millivolts, so the check allows 0.01 mV.
-- **Comparator strobes too short at ss.** With 8 ns strobes the comparator's weak tail did not finish integrating at ss_hot and ss_cold, and the bisection ended at its endpoints (for example -5.29 mV where the true offset was -2.39 mV) or one step from zero. With 40 ns and 160 ns strobes it gave the same offsets within 1 uV, so the run strobes every 100 ns.
-- **CPU time of the parameter run.** A 5 ps largest step over the whole run would need 116,000 steps. The window's steps are set by the LO edges anyway: 50 ps and 100 ps gave the same offsets as 2 ps and 5 ps within 10 uV. A largest step of 10 ns let ngspice reject points that the co-simulated driver had already passed (time reversal in the Icarus shim), so the run uses 1 ns. These runs use a relative tolerance of 3e-4 instead of 1e-4, which moved the node currents by 0.08 % and the offsets by 0.07 mV at tt and took 28 % fewer steps. Starting the window at 12 ns instead of 5 ns moved the mixer currents' offset by 0.16 mV at tt.
+- **Comparator strobes too short at ss.** With 8 ns strobes the comparator's weak tail did not finish integrating at ss_hot and ss_cold, and the bisection ended at its endpoints (for example -5.29 mV where the true offset was -2.39 mV) or one step from zero. With 24, 40 and 160 ns strobes it gave the same offsets within 1 uV at ss_hot and ss_cold, so the run strobes every 60 ns, 24 ns high.
+- **CPU time of the parameter run.** A 5 ps largest step over the whole run would need 116,000 steps. The window's steps are set by the LO edges anyway: 50 ps and 100 ps gave the same offsets as 2 ps and 5 ps within 10 uV. A largest step of 10 ns let ngspice reject points that the co-simulated driver had already passed (time reversal in the Icarus shim), so the run uses 1 ns. Six strobes from a first step of 3 mV leave 94 uV of resolution over plus and minus 5.9 mV. These runs use a relative tolerance of 3e-4 instead of 1e-4, which moved the node currents by 0.08 % and the offsets by 0.07 mV at tt and took 28 % fewer steps. Starting the window at 12 ns instead of 5 ns moved the mixer currents' offset by 0.16 mV at tt.
 - **Self-mixing.** The leakage phasor at the mixer inputs is about 0.1 to 0.2 mV, and its self-mixing is -0.4 to +0.4 mV of output offset. The conversion that it needs comes from the probe tone's beat in the same window, at an IF of a quarter of the carrier.
 - **The RF path expands before it compresses.** The mixer's transconductor pair is pseudo-differential in weak inversion, so its differential current grows faster than the drive. From the currents, the gain rises by 1.7 dB at -30 dBm and 3.5 dB near -24 dBm, and falls 1 dB below its small-signal value only near -15 dBm at tt. A third-order term alone cannot turn over, so the model has a fifth-order term too, fitted to the changes at -20 and -14 dBm. The fit sits between the two levels and is rough elsewhere, and the figure takes the probe's own LNA gain at 2.3 GHz, because the fit is on that scale. These figures come from currents averaged over the window, so they leave out the baseband swing: at zero IF the 35 dB of gain would take the outputs past their headroom near -38 dBm.
 - **The DAC's step at ss_hot is 3.1 mV in the receiver.** The model's step follows the bit currents of the parameter run: 0.222 uA a unit at ss_hot with 7.0 kohm loads, which is a 3.11 mV step and a 95 mV range. The DAC's own bench gives 2.81 mV and 87 mV there, because its PTAT input is 10 % lower than the receiver's. The plan asks for 3.0 mV at 85 C so that the half step stays within 1.5 mV. The residual row holds with room (2.5 mV at most at ss_hot), and the dac_step row is held at tt only, where it is 2.70 mV.
