@@ -1,5 +1,10 @@
 gain: whole receiver at zero IF with the LO at both band edges, windows with RF quiet, at 0 deg and at 90 deg
 
+* TOLERANCE
+* Looser than the project's 1e-4: the gain at ss_cold moved by 0.001 dB and took 10 % fewer steps.
+* With the largest step raised to 100 ps as well it moved by 0.03 dB, so that stays at 4 ps.
+.option reltol=3e-4
+
 .param vdd=1.2
 .param enable_at=0 lo_run=1 lo_freq=3.61g rf_emf=2.83m rf_phase=0 clock_run=0
 .param lo_low=3.61g lo_high=3.76g lo_centre=3.68g

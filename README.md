@@ -22,7 +22,7 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-The extracted rows come from `signoff run signoff/azofrontend.toml` inside one `bash .ci/run` on a clean clone of commit 43a13ba, whose circuits, benches and layout this commit keeps. There the LNA is its extracted layout and every other block its schematic, so a row marked schematic below holds no LNA. The schematic rows come from `signoff sim signoff/azofrontend.toml BENCH --corner CORNER --schematic`, where the LNA schematic carries no wire loads. Every figure of a whole-receiver bench contains the LNA. A row that is not met, or whose bench or part is not built, stands on signoff/pending with its reason and best figure.
+The extracted and model rows come from `signoff run signoff/azofrontend.toml` inside one `bash .ci/run` on a clean clone of commit @CI_COMMIT@, whose circuits, benches and layout this commit keeps. There the LNA is its extracted layout and every other block its schematic, so a row marked schematic below holds no LNA. A model row takes its parameters from transistor runs of the whole receiver at the same corner and seed. The schematic rows come from `signoff sim signoff/azofrontend.toml BENCH --corner CORNER --schematic`, where the LNA schematic carries no wire loads. Every figure of a whole-receiver bench contains the LNA. A row that is not met, or whose bench or part is not built, stands on signoff/pending with its reason and best figure.
 
 | Row | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
@@ -38,7 +38,13 @@ The extracted rows come from `signoff run signoff/azofrontend.toml` inside one `
 | Supply rejection at 100 kHz, worst of 3 seeds | -30 dB max | extracted | -41.0 dB | -37.3 dB | -36.2 dB | -42.1 dB | psrr |
 | Offset after trim, startup, LO parked, 2 seeds | 8 mV max | extracted | 0.62, 3.14 mV | | | | startup |
 | Offset before trim, startup, LO parked, 2 seeds | | extracted | 19.3, 12.2 mV | | | | startup |
-| Offset before trim, LO running, worse of 2 seeds | | extracted | 10.0 mV | 13.9 mV | 9.5 mV | 8.1 mV | trim |
+| Offset after calibration, worst of 6 seeds | 8 mV max | model | @RES_TT@ | @RES_SH@ | @RES_SC@ | @RES_FC@ | calibration |
+| DAC range, least of 6 seeds | 60 mV min | model | @RNG_TT@ | @RNG_SH@ | @RNG_SC@ | @RNG_FC@ | calibration |
+| Offset after trim with the model's codes, LO running, worse of 2 seeds | 8 mV max | extracted | @TRIM_TT@ | @TRIM_SH@ | @TRIM_SC@ | @TRIM_FC@ | trim |
+| Offset before trim, LO running, pins clamped, worse of 2 seeds | | extracted | @BEF_TT@ | @BEF_SH@ | @BEF_SC@ | @BEF_FC@ | trim |
+| Model against transistors, conversion gain at LO 3.68 GHz | 1 dB max | model, extracted | @MA_TT@ | @MA_SH@ | @MA_SC@ | @MA_FC@ | model_gain |
+| Input 1 dB compression (stretch) | -30 dBm min | model | @P1_TT@ | @P1_SH@ | @P1_SC@ | @P1_FC@ | linearity |
+| Model's DAC step, typical devices | 3 mV max at tt | model | @STEP_TT@ mV | | | | calibration |
 | Bias settling from enable or a supply ramp | 4 us max | schematic | 1.66 us | 2.19 us | 1.89 us | 1.27 us | bias_start |
 | Beta multiplier loop gain | -3 dB max | schematic | -6.0 dB | -5.8 dB | -6.1 dB | -6.2 dB | loops |
 | Inverter stage phase margin | 45 deg min | extracted | 93.4 deg | 92.9 deg | 92.8 deg | 93.9 deg | loops |
@@ -46,10 +52,12 @@ The extracted rows come from `signoff run signoff/azofrontend.toml` inside one `
 | Supply at cal_done after a 1 V/ms ramp and the enable pulse | 1.08 V min | schematic | 1.32 V | | | | power_up |
 | Codes held through a 1.32 V to 1.08 V step | 1 | schematic | 1 | | | | power_up |
 | Logic outputs unknown after reset, 37 checks | 0 | | 0 | | | | logic (Icarus) |
+| Failed checks of the logic's self-checking bench around the model | 0 | model | 0 | | | | logic (Icarus) |
+| Logic after the stock OpenROAD flow: violations, worst setup and hold slack at slow and fast with a 5 % derate | 0, 0 ns min, 0 ns min | routed | 0, 498.5 ns, 0.134 ns | | | | flow |
 
 Power is a row at tt only, and the other corners are shown for reference. The forward-biased well makes the LNA draw 4.2 mA at tt and 7.2 mA at ff_cold. The crossing at ff, 1.08 V, 85 C with bcs passives is kept as two rows of the project's configuration, because the first cut failed there.
 
-The narrowest margins are the gain at ss_cold (0.4 dB on the extracted LNA) and the noise figure at ss_hot (0.06 dB). The schematic misses the architecture's 4.0 dB schematic target at ss_hot by 0.11 dB, because the headroom rule for the common-gate stack holds R_L to 590 ohm (design notes, Corners with room for layout and The drawn LNA). The startup run calibrates both channels on transistors with the LO parked. Its search starts 17.0 us after enable, each comparator strobe comes 3 us after its trial bit, and cal_done rises at 41.0 us. The trim row needs the codes that the model's calibration finds, so only the offset before trim is measured there yet.
+The narrowest margins are the gain at ss_cold (0.4 dB on the extracted LNA) and the noise figure at ss_hot (0.06 dB). The schematic misses the architecture's 4.0 dB schematic target at ss_hot by 0.11 dB, because the headroom rule for the common-gate stack holds R_L to 590 ohm (design notes, Corners with room for layout and The drawn LNA). The startup run calibrates both channels on transistors with the LO parked. Its search starts 17.0 us after enable, each comparator strobe comes 3 us after its trial bit, and cal_done rises at 41.0 us, as in the model. With the LO running, the trim run holds the codes that the model found for the same corner and seed, and the offset after trim lands within about 1 mV of the model's residual. The compression figure follows the RF path's currents and leaves out the baseband swing, which a hand estimate puts near -32 dBm at tt (datasheet, Linearity).
 
 ## The drawn LNA
 
@@ -109,7 +117,9 @@ These are outside CI. Each file in runs/ names the command that made it.
 | runs/comparator_offset.md | `make mismatch_comparator` | comparator input offset over 30 seeds: sigma 1.08 mV at tt and 1.07 mV at ss_cold |
 | runs/dac_step_range.md | `make mismatch_dac` | DAC step and range over 30 seeds: the range is 63.0 mV on average and 61.2 mV at least at ss_cold, and the largest step 2.95 mV at ss_hot |
 | runs/offset_lo_parked.md | `make mismatch_offset_parked` | offset before trim with the LO parked over 30 seeds: sigma 12.4 mV at tt and 11.6 mV at ss_hot, 39.5 mV for the mean plus 3 sigma |
-| runs/offset_lo_running.md | `make mismatch_offset_running` | offset before trim with the LO running over 30 seeds at each of the four corners: the mean sits 4.8 to 10.0 mV below zero (the LO itself adds it), the sigma is 2.9 to 4.0 mV, and the mean plus 3 sigma is at most 22.6 mV (Q at ss_hot), 38 % of the 60 mV range; the least DAC range over its seeds is 61.2 mV at ss_cold, where this spread is 19.0 mV |
+| runs/offset_lo_running.md | `make mismatch_offset_running` | offset before trim with the LO running over 30 seeds at each of the four corners: the mean sits 4.8 to 10.0 mV below zero (the LO itself adds it), the sigma is 2.9 to 4.0 mV, and the mean plus 3 sigma is at most 22.6 mV (Q at ss_hot), 38 % of the 60 mV range; the least DAC range over its seeds is 61.2 mV at ss_cold, where this spread is 19.0 mV. Its pins are free and start at the parked offset, which moves each figure by 4 to 10 % of that offset |
+| runs/calibration.md | `make mismatch_calibration` | the model's calibration over 12 seeds at each corner: the residual after trim is at most 3.35 mV (tt, seed 7) and 1.3 to 1.6 mV on average, the DAC range at least 65.7 mV (ss_cold), and cal_done comes 41 us after enable at every seed |
+| runs/linearity.md | `make linearity_sweep` | the model's gain against input power: it rises by up to 3.5 dB before it falls, and the 1 dB compression point is -14.3 dBm at tt and -17.1 dBm at ss_cold; the table stops at the fit's upper level |
 
 ## CPU time
 

@@ -53,6 +53,7 @@ The first cut's mismatch sigmas (12 mV for the mixer alone parked, 1.1 mV for th
 - **Phase margin arithmetic accepted a loop of the wrong sign.** 180 deg minus the absolute phase gave 127 deg for positive feedback. The loops bench now requires the phase at the bottom of the sweep to be near 0 deg for the LNA and near 180 deg for the bias loops.
 - **Shorter psrr windows failed again at ss_hot.** To save CPU time, the windows were moved to 24 LO periods (6.5 ns) after the LO starts. Two seeds at ss_cold read within 0.05 dB of the 13 ns windows, but one of three seeds at ss_hot read -24.3 dB against -37 to -40 dB. psrr keeps its 13 ns.
 - **Shorter gain windows moved the gain.** Windows of 4 RF periods instead of 8 (quiet, 0 deg and 90 deg) read 28.30 dB at ss_cold against 28.41 dB, and an I/Q mismatch of 0.23 dB against 0.06 dB, so the gain bench keeps its windows.
+- **CI over its CPU budget.** With the model's benches the CI run took 150.0 and then 155.7 CPU-minutes. psrr now runs at a relative tolerance of 3e-4 with its step left to the error control (0.07 dB at most on three ss_hot seeds, 38 % fewer steps), and gain and startup at 3e-4 with their steps as before (0.001 dB on the ss_cold gain, 10 % and 16 % fewer steps). A 100 ps step in gain as well moved the ss_cold gain by 0.03 dB and was left out. Shorter gain windows and an earlier psrr window failed (above).
 - **Parked LO pulse slowed every run.** A flat pulse source still puts a breakpoint at each of its edges, which held the time step near 15 ps through the whole 47 us startup run. The parked LO pulse gets a one-second period.
 
 ## Corners with room for layout

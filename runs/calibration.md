@@ -6,10 +6,10 @@ This record was made by `make mismatch_calibration`, with seeds 1 to 12 at each 
 
 | Command | CPU |
 |---|---|
-| `signoff sim bench/mismatch.toml calibration --corner tt --samples 12 -j 5 --out build/mismatch_work/calibration/tt` | 969 s |
-| `signoff sim bench/mismatch.toml calibration --corner ss_hot --samples 12 -j 5 --out build/mismatch_work/calibration/ss_hot` | 929 s |
-| `signoff sim bench/mismatch.toml calibration --corner ss_cold --samples 12 -j 5 --out build/mismatch_work/calibration/ss_cold` | 1006 s |
-| `signoff sim bench/mismatch.toml calibration --corner ff_cold --samples 12 -j 5 --out build/mismatch_work/calibration/ff_cold` | 1320 s |
+| `signoff sim bench/mismatch.toml calibration --corner tt --samples 12 -j 4 --out build/mismatch_work/calibration/tt` | 1075 s |
+| `signoff sim bench/mismatch.toml calibration --corner ss_hot --samples 12 -j 4 --out build/mismatch_work/calibration/ss_hot` | 912 s |
+| `signoff sim bench/mismatch.toml calibration --corner ss_cold --samples 12 -j 4 --out build/mismatch_work/calibration/ss_cold` | 950 s |
+| `signoff sim bench/mismatch.toml calibration --corner ff_cold --samples 12 -j 4 --out build/mismatch_work/calibration/ff_cold` | 1260 s |
 
 ## Statistics
 
