@@ -22,7 +22,7 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-The extracted and model rows come from `signoff run signoff/azofrontend.toml` inside one `bash .ci/run` on a clean clone of commit @CI_COMMIT@, whose circuits, benches and layout this commit keeps. There the LNA is its extracted layout and every other block its schematic, so a row marked schematic below holds no LNA. A model row takes its parameters from transistor runs of the whole receiver at the same corner and seed. The schematic rows come from `signoff sim signoff/azofrontend.toml BENCH --corner CORNER --schematic`, where the LNA schematic carries no wire loads. Every figure of a whole-receiver bench contains the LNA. A row that is not met, or whose bench or part is not built, stands on signoff/pending with its reason and best figure.
+The extracted and model rows come from `signoff run signoff/azofrontend.toml` inside one `bash .ci/run` on a clean clone of commit 4987b5e, whose circuits, benches and layout this commit keeps. There the LNA is its extracted layout and every other block its schematic, so a row marked schematic below holds no LNA. A model row takes its parameters from transistor runs of the whole receiver at the same corner and seed. The schematic rows come from `signoff sim signoff/azofrontend.toml BENCH --corner CORNER --schematic`, where the LNA schematic carries no wire loads. Every figure of a whole-receiver bench contains the LNA. Every row of the specification is met there, with both configurations at SIGNOFF PASS, and signoff/pending holds no row.
 
 | Row | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
@@ -35,16 +35,16 @@ The extracted and model rows come from `signoff run signoff/azofrontend.toml` in
 | I/Q gain mismatch (stretch) | 0.5 dB max | extracted | 0.034 dB | 0.018 dB | 0.062 dB | 0.055 dB | gain |
 | Baseband pole, switches steered | 280 to 520 kHz | extracted | 389 kHz | 322 kHz | 324 kHz | 479 kHz | gain |
 | Supply power, LO running | 12 mW max at tt | extracted | 9.71 mW | 6.53 mW | 4.23 mW | 15.4 mW | gain |
-| Supply rejection at 100 kHz, worst of 3 seeds | -30 dB max | extracted | -41.0 dB | -37.3 dB | -36.2 dB | -42.1 dB | psrr |
+| Supply rejection at 100 kHz, worst of 3 seeds | -30 dB max | extracted | -41.0 dB | -37.4 dB | -36.3 dB | -42.1 dB | psrr |
 | Offset after trim, startup, LO parked, 2 seeds | 8 mV max | extracted | 0.62, 3.14 mV | | | | startup |
 | Offset before trim, startup, LO parked, 2 seeds | | extracted | 19.3, 12.2 mV | | | | startup |
-| Offset after calibration, worst of 6 seeds | 8 mV max | model | @RES_TT@ | @RES_SH@ | @RES_SC@ | @RES_FC@ | calibration |
-| DAC range, least of 6 seeds | 60 mV min | model | @RNG_TT@ | @RNG_SH@ | @RNG_SC@ | @RNG_FC@ | calibration |
-| Offset after trim with the model's codes, LO running, worse of 2 seeds | 8 mV max | extracted | @TRIM_TT@ | @TRIM_SH@ | @TRIM_SC@ | @TRIM_FC@ | trim |
-| Offset before trim, LO running, pins clamped, worse of 2 seeds | | extracted | @BEF_TT@ | @BEF_SH@ | @BEF_SC@ | @BEF_FC@ | trim |
-| Model against transistors, conversion gain at LO 3.68 GHz | 1 dB max | model, extracted | @MA_TT@ | @MA_SH@ | @MA_SC@ | @MA_FC@ | model_gain |
-| Input 1 dB compression (stretch) | -30 dBm min | model | @P1_TT@ | @P1_SH@ | @P1_SC@ | @P1_FC@ | linearity |
-| Model's DAC step, typical devices | 3 mV max at tt | model | @STEP_TT@ mV | | | | calibration |
+| Offset after calibration, worst of 6 seeds | 8 mV max | model | 2.13 mV | 2.50 mV | 2.64 mV | 1.96 mV | calibration |
+| DAC range, least of 6 seeds | 60 mV min | model | 81.0 mV | 93.5 mV | 65.7 mV | 70.9 mV | calibration |
+| Offset after trim with the model's codes, LO running, worse of 2 seeds | 8 mV max | extracted | 2.07 mV | 2.29 mV | 2.75 mV | 1.74 mV | trim |
+| Offset before trim, LO running, pins clamped, worse of 2 seeds | | extracted | 6.3 mV | 7.3 mV | 7.4 mV | 5.7 mV | trim |
+| Model against transistors, conversion gain at LO 3.68 GHz | 1 dB max | model, extracted | 0.09 dB | 0.07 dB | 0.08 dB | 0.11 dB | model_gain |
+| Input 1 dB compression (stretch) | -30 dBm min | model | -14.3 dBm | -14.3 dBm | -17.1 dBm | -14.2 dBm | linearity |
+| Model's DAC step, typical devices | 3 mV max at tt | model | 2.70 mV | | | | calibration |
 | Bias settling from enable or a supply ramp | 4 us max | schematic | 1.66 us | 2.19 us | 1.89 us | 1.27 us | bias_start |
 | Beta multiplier loop gain | -3 dB max | schematic | -6.0 dB | -5.8 dB | -6.1 dB | -6.2 dB | loops |
 | Inverter stage phase margin | 45 deg min | extracted | 93.4 deg | 92.9 deg | 92.8 deg | 93.9 deg | loops |
@@ -123,17 +123,21 @@ These are outside CI. Each file in runs/ names the command that made it.
 
 ## CPU time
 
-The whole CI run (`bash .ci/run` on a clean clone of this work, with ../shared beside it, an empty HOME and CI=true) took 96.7 CPU-minutes, 17.8 minutes on 8 cores while a mismatch record shared the machine, against the 150 CPU-minutes that keep a 2-core machine well inside CI's two hours. The receiver's configuration takes nearly all of it, and the LNA's own configuration, with DRC, LVS, extraction, its noise row and its two faults, about 1 CPU-minute. The times per run below are CPU time at tt, measured with `signoff sim` and /usr/bin/time, with the LNA extracted.
+The whole CI run (`bash .ci/run` on a clean clone of commit 4987b5e, with ../shared beside it, an empty HOME and CI=true) took 119.6 CPU-minutes, 17.6 minutes on 8 cores, against the 150 CPU-minutes that keep a 2-core machine well inside CI's two hours. The receiver's configuration takes nearly all of it, and the LNA's own configuration, with DRC, LVS, extraction, its noise row and its two faults, about 1 CPU-minute. The command benches below print their own CPU time, from that run. The deck benches' times are per run at tt, measured with `signoff sim` and /usr/bin/time before this work (psrr, gain and startup have since taken 10 to 38 % fewer steps, design notes, Receiver and logic).
 
-| Bench | Runs in signoff | CPU per run at tt |
+| Bench | Runs in signoff | CPU per run |
 |---|---|---|
+| calibration (parameter run and the model) | 25 (4 corners, 6 seeds, and tt for the DAC step) | 77 s |
+| trim (parameter run, the model, held run) | 8 (4 corners, 2 seeds) | 98 s |
+| model_gain (LNA and LO-path benches, receiver gain at 3.68 GHz) | 4 | 133 s |
+| linearity (three RF levels, the model) | 4 | 45 s |
+| flow (OpenROAD, slow and fast timing) | 1 | about 100 s |
 | psrr | 12 (4 corners, 3 seeds) | 175 s |
 | gain (both LO edges) | 4 | 304 s |
-| trim | 8 (4 corners, 2 seeds) | 107 s |
 | startup | 2 (tt, 2 seeds) | 208 s |
 | power_up | 1 | 134 s |
 | bias_start | 4 | 6 s |
 | loops | 4 | 5 s |
 | lna_noise, lna_match | 5 each (4 corners and the crossing) | 2 s |
 
-The extracted LNA roughly doubles the time of a whole-receiver run: one trim run took 53 CPU-s with the LNA schematic and 107 CPU-s with it extracted (314 devices and 272 wiring capacitors against 32 devices in the schematic). Outside CI, `make crossings` took 30 minutes on 3 cores, and `make mismatch` about 4.5 CPU-hours, nearly all of it in the LO-running offset record (30 trim runs at each of four corners).
+The planted DAC fault reruns one calibration run at tt. The extracted LNA roughly doubles the time of a whole-receiver run (314 devices and 272 wiring capacitors against 32 devices in the schematic). Outside CI, `make crossings` took 30 minutes on 3 cores, `make mismatch` about 4.5 CPU-hours, `make mismatch_calibration` about 70 CPU-minutes, `make linearity_sweep` about 4 CPU-minutes and `make datasheet` about 57 CPU-minutes.
