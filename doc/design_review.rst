@@ -266,6 +266,7 @@ three ngspice runs of copied decks, and derived the rest by hand from the files 
    * - The calibration bench costs 84 to 128 CPU-seconds a run at tt, about 43 CPU-minutes for its
        25 runs against the plan's 30
      - minor
-     - none beyond the shorter window, the longer step and the looser tolerance of the design
-       notes; the CI run stays within 150 CPU-minutes
+     - six strobes every 60 ns, the shorter window and the looser tolerance of the design notes,
+       and a looser tolerance in psrr, gain and startup; 77 CPU-seconds a run and 119.6
+       CPU-minutes for the whole CI run of 4987b5e
      - CPU time in the README

@@ -131,7 +131,7 @@ The whole CI run (`bash .ci/run` on a clean clone of commit 4987b5e, with ../sha
 | trim (parameter run, the model, held run) | 8 (4 corners, 2 seeds) | 98 s |
 | model_gain (LNA and LO-path benches, receiver gain at 3.68 GHz) | 4 | 133 s |
 | linearity (three RF levels, the model) | 4 | 45 s |
-| flow (OpenROAD, slow and fast timing) | 1 | about 100 s |
+| flow (OpenROAD, slow and fast timing) | 1 | 102 s, from a direct run of flow/run.sh |
 | psrr | 12 (4 corners, 3 seeds) | 175 s |
 | gain (both LO edges) | 4 | 304 s |
 | startup | 2 (tt, 2 seeds) | 208 s |

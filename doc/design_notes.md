@@ -53,7 +53,7 @@ The first cut's mismatch sigmas (12 mV for the mixer alone parked, 1.1 mV for th
 - **Phase margin arithmetic accepted a loop of the wrong sign.** 180 deg minus the absolute phase gave 127 deg for positive feedback. The loops bench now requires the phase at the bottom of the sweep to be near 0 deg for the LNA and near 180 deg for the bias loops.
 - **Shorter psrr windows failed again at ss_hot.** To save CPU time, the windows were moved to 24 LO periods (6.5 ns) after the LO starts. Two seeds at ss_cold read within 0.05 dB of the 13 ns windows, but one of three seeds at ss_hot read -24.3 dB against -37 to -40 dB. psrr keeps its 13 ns.
 - **Shorter gain windows moved the gain.** Windows of 4 RF periods instead of 8 (quiet, 0 deg and 90 deg) read 28.30 dB at ss_cold against 28.41 dB, and an I/Q mismatch of 0.23 dB against 0.06 dB, so the gain bench keeps its windows.
-- **CI over its CPU budget.** With the model's benches the CI run took 150.0 and then 155.7 CPU-minutes. psrr now runs at a relative tolerance of 3e-4 with its step left to the error control (0.07 dB at most on three ss_hot seeds, 38 % fewer steps), and gain and startup at 3e-4 with their steps as before (0.001 dB on the ss_cold gain, 10 % and 16 % fewer steps). A 100 ps step in gain as well moved the ss_cold gain by 0.03 dB and was left out. Shorter gain windows and an earlier psrr window failed (above).
+- **CI over its CPU budget.** With the model's benches the CI run took 150.0 and then 155.7 CPU-minutes. psrr now runs at a relative tolerance of 3e-4 with its step left to the error control (0.07 dB at most on three ss_hot seeds, 38 % fewer steps), and gain and startup at 3e-4 with their steps as before (0.001 dB on the ss_cold gain, 10 % and 16 % fewer steps). A 100 ps step in gain as well moved the ss_cold gain by 0.03 dB and was left out. Shorter gain windows and an earlier psrr window failed (above). The CI run of 4987b5e then took 119.6 CPU-minutes.
 - **Parked LO pulse slowed every run.** A flat pulse source still puts a breakpoint at each of its edges, which held the time step near 15 ps through the whole 47 us startup run. The parked LO pulse gets a one-second period.
 
 ## Corners with room for layout
@@ -84,7 +84,7 @@ The records in runs/ (`make mismatch`) hold 30 seeds each. With the LO running, 
 
 The model's per-seed parameters come from one parameter run of the whole receiver (bench/parameters.sp): 5 ns of LO start-up, a window of 4 divided LO periods with a probe tone at 5/4 of the carrier, then the LO parked, the DAC at all bits high and all bits low, and six comparator strobes. trim then holds the model's codes in a second run of the same netlist (bench/held.sp). These failures were met on the way.
 
-- **No codes at the operating point.** The co-simulated driver gives its outputs only once the transient runs, so the operating point saw codes 000000 and the free pins started about 50 mV apart, which the 400 kHz pole kept through the window. The node currents depend on the pin voltages (about 7 % of the load current a volt), so the offset before trim read 10.1 mV instead of 6.5 mV at tt on seed 1. The parameter run now clamps each pin through 1 S to its channel's common mode from the operating point on, so the currents are read with no differential voltage, as after trim, and takes each load resistance with the clamp's current subtracted. The held run takes its codes from a d_genlut table, which is valid at the operating point.
+- **No codes at the operating point.** The co-simulated driver gives its outputs only once the transient runs, so the operating point saw codes 000000 and the free pins started about 50 mV apart, which the 400 kHz pole kept through the window. The node currents depend on the pin voltages (about 0.6 uA for 50 mV, near 90 kohm a node), so the offset before trim read 10.1 mV instead of 6.5 mV at tt on seed 1. The parameter run now clamps each pin through 1 S to its channel's common mode from the operating point on, so the currents are read with no differential voltage, as after trim, and takes each load resistance with the clamp's current subtracted. The held run takes its codes from a d_genlut table, which is valid at the operating point.
 - **After trim read at the parked offset.** An independent review of these benches found that the held run still left its pins free. They then start at the parked LO's offset at the held codes (15 mV on one seed), and the after-trim figure moved by 0.04 to 0.10 times that offset. On tt seed 1 it read -0.47 and +1.61 mV against -1.58 and +0.45 mV with the pins clamped, while the model's residual was -1.58 and +0.53 mV. The held run now uses the same clamps.
 - **Threshold check too tight.** The named switch's threshold differed by 1 uV between the parameter run and the held run, because their operating points differ slightly. Another seed moves it by millivolts, so the check allows 0.01 mV.
 - **Comparator strobes too short at ss.** With 8 ns strobes the comparator's weak tail did not finish integrating at ss_hot and ss_cold, and the bisection ended at its endpoints (for example -5.29 mV where the true offset was -2.39 mV) or one step from zero. With 24, 40 and 160 ns strobes it gave the same offsets within 1 uV at ss_hot and ss_cold, so the run strobes every 60 ns, 24 ns high.
