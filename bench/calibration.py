@@ -6,7 +6,7 @@ from pathlib import Path
 from figures import MeasureError as FigureError
 from figures import need as figure_need
 from figures import read_figures
-from loops import MeasureError, command_environment, report, run_ngspice
+from command_bench import MeasureError, command_environment, report, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ["rtl/cal_logic.sv", "model/azofrontend_model.sv", "bench/model_tb.sv"]
@@ -83,6 +83,10 @@ def model_parameters(figures, plates, probe_emf):
         params[f"r_{node}"] = need(figures, f"r_{node}")
         if params[f"r_{node}"] <= 0:
             raise MeasureError(f"load resistance r_{node} is not positive")
+        params[f"ro_{node}"] = need(figures, f"ro_{node}")
+        if params[f"ro_{node}"] <= 0:
+            raise MeasureError(f"output resistance ro_{node} is not positive")
+        params[f"v_{node}"] = need(figures, f"v_{node}")
     params["c_pin"] = PIN_LOAD_F
     params["c_diff"] = plates
 
@@ -162,15 +166,27 @@ def held_run(folder, header, netlist, code_i, code_q):
     return figures
 
 
-def offset_mv(i_p, i_n, r_p, r_n):
-    """V(bb_p) - V(bb_n) in mV. Each side sits its own current times its own resistance below vdd."""
-    return 1e3 * (i_n * r_n - i_p * r_p)
+def settled_pin(supply, load, output, reference, current):
+    """A free pin's settled voltage. The node draws current at the reference voltage plus
+    (v - reference)/output, so every deviation sees the load in parallel with the output resistance."""
+    if load <= 0 or output <= 0:
+        raise MeasureError(f"load {load} and output resistance {output} must be positive")
+    return reference + (supply - reference - load * current) * output / (load + output)
+
+
+def offset_mv(supply, p, n):
+    """V(bb_p) - V(bb_n) in mV of settled pins, each side (current, load, output resistance, reference)."""
+    return 1e3 * (settled_pin(supply, *p[1:3], p[3], p[0]) - settled_pin(supply, *n[1:3], n[3], n[0]))
 
 
 def channel_offsets(figures, tag):
-    return {channel: offset_mv(need(figures, f"{tag}_{channel}p"), need(figures, f"{tag}_{channel}n"),
-                               need(figures, f"r_{channel}p"), need(figures, f"r_{channel}n"))
-            for channel in ("i", "q")}
+    """Each channel's settled offset for the node currents printed as TAG_ip and so on."""
+    supply = need(figures, "supply_v")
+
+    def side(node):
+        return (need(figures, f"{tag}_{node}"), need(figures, f"r_{node}"), need(figures, f"ro_{node}"),
+                need(figures, f"v_{node}"))
+    return {channel: offset_mv(supply, side(f"{channel}p"), side(f"{channel}n")) for channel in ("i", "q")}
 
 
 def worst_mv(offsets):

@@ -26,6 +26,13 @@ xmix_n out_n ib_mix 0 0 sg13_lv_nmos w=10u l=1u ng=5 as=2.9p ad=2.9p ps=20.6u pd
 * LOADS
 xload_p vdd out_p 0 rppd w=1u l=24.25u b=0
 xload_n vdd out_n 0 rppd w=1u l=24.25u b=0
+
+* OUTPUT RESISTANCE OF THE RUNNING SWITCHES
+* The long stand-ins have none to speak of. Twice r_o across the outputs gives each side r_o for a
+* differential change, the only kind that the DAC makes, with the value that the parameter run reads
+* at ss_cold, tt and ss_hot with typical devices.
+.param ro_mixer={temper < 0 ? 60k : temper < 50 ? 46k : 40k}
+rro_mixer out_p out_n {2*ro_mixer}
 xcw_p out_p 0 cparasitic c=20f
 xcw_n out_n 0 cparasitic c=20f
 

@@ -41,6 +41,15 @@ def side_drop(current, resistance):
     return current * resistance
 
 
+def settled_resistance(load, output):
+    """The load in parallel with the node's own output resistance, which a settled pin sees."""
+    if load <= 0:
+        raise MeasureError(f"load resistance {load} is not positive")
+    if output <= 0:
+        raise MeasureError(f"output resistance {output} is not positive")
+    return load * output / (load + output)
+
+
 def differential(i_p, i_n, r_p, r_n):
     """V(bb_p) - V(bb_n) in volts. Each side sits its own current times its own resistance below vdd."""
     return side_drop(i_n, r_n) - side_drop(i_p, r_p)
@@ -71,8 +80,10 @@ def conversion_gain(figures, edge=""):
     """Gain by the specification's definition and the I/Q gain mismatch, for one LO edge.
 
     Windows: quiet, RF at 0 deg and RF at 90 deg. The gain combines I and Q of the 0 deg window in
-    quadrature; each channel's own amplitude needs both RF phases. An edge's figures carry its name
-    as a suffix (r_ip_low); with no edge they carry none.
+    quadrature; each channel's own amplitude needs both RF phases. Each side's current change is
+    multiplied by its settled resistance, its load in parallel with the channel's differential output
+    resistance from the pin step (ro_i, ro_q). An edge's figures carry its name as a suffix (r_ip_low);
+    with no edge they carry none.
     """
     suffix = f"_{edge}" if edge else ""
     rf_peak = need(figures, f"rf_peak_v{suffix}")
@@ -80,8 +91,9 @@ def conversion_gain(figures, edge=""):
         raise MeasureError(f"rf_peak_v{suffix} is not positive")
     swing = {}
     for channel in ("i", "q"):
-        r_p = need(figures, f"r_{channel}p{suffix}")
-        r_n = need(figures, f"r_{channel}n{suffix}")
+        output = need(figures, f"ro_{channel}{suffix}")
+        r_p = settled_resistance(need(figures, f"r_{channel}p{suffix}"), output)
+        r_n = settled_resistance(need(figures, f"r_{channel}n{suffix}"), output)
         quiet = differential(need(figures, f"i_{channel}p_quiet{suffix}"), need(figures, f"i_{channel}n_quiet{suffix}"), r_p, r_n)
         for phase in ("0", "90"):
             value = differential(need(figures, f"i_{channel}p_rf{phase}{suffix}"), need(figures, f"i_{channel}n_rf{phase}{suffix}"), r_p, r_n)

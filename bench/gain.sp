@@ -1,4 +1,4 @@
-gain: whole receiver at zero IF with the LO at both band edges, windows with RF quiet, at 0 deg and at 90 deg
+gain: whole receiver at zero IF with the LO at both band edges, windows with RF quiet, at 0 deg, at 90 deg and with the pins stepped
 
 * TOLERANCE
 * Looser than the project's 1e-4: the gain at ss_cold moved by 0.001 dB and took 10 % fewer steps.
@@ -17,6 +17,9 @@ gain: whole receiver at zero IF with the LO at both band edges, windows with RF 
 
 * LOGIC HELD IN RESET
 .include bench/logic_reset.sp
+
+* PIN STEP
+.include bench/pin_step.sp
 
 * SWITCH STEERING FOR THE POLE
 * With the LO parked the AC-coupled gates sit balanced, which is not the running state. For the .ac
@@ -89,15 +92,30 @@ foreach edge $edges
   let lo_bottom = supply - 0.5
   let from_quiet = 48*lo_period
   let to_quiet = 64*lo_period
-  let from_rf0 = 68*lo_period
-  let to_rf0 = 84*lo_period
-  let from_rf90 = 88*lo_period
-  let to_rf90 = 104*lo_period
+  let hold_at = 64.5*lo_period
+  let from_held = 65.5*lo_period
+  let to_held = 69.5*lo_period
+  let step_at = 70*lo_period
+  let from_step = 71*lo_period
+  let to_step = 75*lo_period
+  let back_at = 75.5*lo_period
+  let from_back = 76.5*lo_period
+  let to_back = 80.5*lo_period
+  let release_at = 81*lo_period
+  let rf_on = 82*lo_period
+  let from_rf0 = 86*lo_period
+  let to_rf0 = 102*lo_period
+  let from_rf90 = 106*lo_period
+  let to_rf90 = 122*lo_period
   let stop = to_rf90 + 10e-12
   alter @vlo_p[pulse] = [ $&lo_bottom $&lo_top 0 50p 50p $&lo_width $&lo_period ]
   alter @vlo_n[pulse] = [ $&lo_top $&lo_bottom 0 50p 50p $&lo_width $&lo_period ]
   alter @vrf_p[sin] = [ 0 0 $&rf_freq 0 0 0 ]
   alter @vrf_n[sin] = [ 0 0 $&rf_freq 0 0 0 ]
+  let hold_width = release_at - hold_at
+  alter @vstep_on[pulse] = [ 0 1 $&hold_at 20p 20p $&hold_width 2 ]
+  let step_width = back_at - step_at
+  alter @vstep_size[pulse] = [ 0 20m $&step_at 20p 20p $&step_width 2 ]
   delete all
 
   * SAVED VECTORS
@@ -114,7 +132,11 @@ foreach edge $edges
   save @n.xdut.xmix_i.xms1.nsg13_lv_nmos[vdss] @n.xdut.xmix_i.xms2.nsg13_lv_nmos[vdss] @n.xdut.xmix_i.xms3.nsg13_lv_nmos[vdss] @n.xdut.xmix_i.xms4.nsg13_lv_nmos[vdss]
   save @n.xdut.xmix_q.xms1.nsg13_lv_nmos[vdss] @n.xdut.xmix_q.xms2.nsg13_lv_nmos[vdss] @n.xdut.xmix_q.xms3.nsg13_lv_nmos[vdss] @n.xdut.xmix_q.xms4.nsg13_lv_nmos[vdss]
   save $load_vectors
-  stop when time > $&to_quiet
+  * PIN STEP WITH RF QUIET
+  * After the quiet window the pins are held where they are, stepped by 20 mV, held again and let go
+  * at the voltage that they had, before the RF starts. The step is taken against the mean of the two
+  * held windows, so a slow drift of the mixer currents drops out.
+  stop when time > $&rf_on
   tran 1p $&stop 0 4p
   delete all
   alter @vrf_p[sin] = [ 0 $&emf_half $&rf_freq 0 0 0 ]
@@ -172,7 +194,7 @@ foreach edge $edges
     meas tran last_q when drive_q=0 cross=16 from=$&from
     let toggle_i = abs((last_i - first_i)/(15*lo_period) - 1) lt 0.05
     let toggle_q = abs((last_q - first_q)/(15*lo_period) - 1) lt 0.05
-    let mixer_ok = (mixer_i_avg gt 60u) and (mixer_i_avg lt 200u) and (mixer_q_avg gt 60u) and (mixer_q_avg lt 200u)
+    let mixer_ok = (mixer_i_avg gt 40u) and (mixer_i_avg lt 200u) and (mixer_q_avg gt 40u) and (mixer_q_avg lt 200u)
     if (toggle_i and toggle_q and mixer_ok) eq 0
       echo "$edge edge, $tag window not alive: divider toggling $&toggle_i $&toggle_q, mixer currents $&mixer_i_avg $&mixer_q_avg"
     end
@@ -184,6 +206,37 @@ foreach edge $edges
   let r_in = (supply - v(bb_in)[0])/i_in[0]
   let r_qp = (supply - v(bb_qp)[0])/i_qp[0]
   let r_qn = (supply - v(bb_qn)[0])/i_qn[0]
+
+  * NODE OUTPUT RESISTANCE FROM THE PIN STEP
+  * Each node's voltage and current change between the held windows and the stepped one
+  foreach node ip in qp qn
+    meas tran i_$node[]_before avg i_$node from=$&from_held to=$&to_held
+    meas tran i_$node[]_step avg i_$node from=$&from_step to=$&to_step
+    meas tran i_$node[]_after avg i_$node from=$&from_back to=$&to_back
+    meas tran v_$node[]_before avg v(bb_$node) from=$&from_held to=$&to_held
+    meas tran v_$node[]_step avg v(bb_$node) from=$&from_step to=$&to_step
+    meas tran v_$node[]_after avg v(bb_$node) from=$&from_back to=$&to_back
+    let i_$node[]_held = 0.5*(i_$node[]_before + i_$node[]_after)
+    let v_$node[]_held = 0.5*(v_$node[]_before + v_$node[]_after)
+    let ro_$node = (v_$node[]_step - v_$node[]_held)/(i_$node[]_step - i_$node[]_held)
+  end
+
+  * Each side's own figure keeps tenths of a microampere of drift that the held windows do not
+  * remove, while the two sides' difference does not drift. The gain takes each channel's
+  * differential output resistance, the harmonic mean of its two sides', for both sides.
+  foreach channel i q
+    let step_v = (v_$channel[]p_step - v_$channel[]n_step) - (v_$channel[]p_held - v_$channel[]n_held)
+    let step_i = (i_$channel[]p_step - i_$channel[]n_step) - (i_$channel[]p_held - i_$channel[]n_held)
+    let ro_$channel = step_v/step_i
+  end
+  let step_ok = (ro_ip gt 1e3) and (ro_in gt 1e3) and (ro_qp gt 1e3) and (ro_qn gt 1e3)
+  let step_ok = step_ok and (ro_i gt 1e3) and (ro_q gt 1e3)
+  let step_ok = step_ok and (abs(v_ip_step - v_ip_held - 0.01) lt 0.1m) and (abs(v_in_step - v_in_held + 0.01) lt 0.1m)
+  let step_ok = step_ok and (abs(v_qp_step - v_qp_held - 0.01) lt 0.1m) and (abs(v_qn_step - v_qn_held + 0.01) lt 0.1m)
+  if step_ok eq 0
+    echo "$edge edge: the pin step gave no output resistance, $&ro_ip $&ro_in $&ro_qp $&ro_qn ohm"
+  end
+  let edge_alive = edge_alive and step_ok
 
   * RF AMPLITUDE AT THE PINS
   * Fourier component at the RF frequency over the 0 deg window
@@ -245,6 +298,12 @@ foreach edge $edges
     let r_in_$edge = r_in
     let r_qp_$edge = r_qp
     let r_qn_$edge = r_qn
+    let ro_ip_$edge = ro_ip
+    let ro_in_$edge = ro_in
+    let ro_qp_$edge = ro_qp
+    let ro_qn_$edge = ro_qn
+    let ro_i_$edge = ro_i
+    let ro_q_$edge = ro_q
     let rf_peak_v_$edge = rf_peak_v
     let i_ip_quiet_$edge = i_ip_quiet
     let i_in_quiet_$edge = i_in_quiet
@@ -259,6 +318,7 @@ foreach edge $edges
     let i_qp_rf90_$edge = i_qp_rf90
     let i_qn_rf90_$edge = i_qn_rf90
     print r_ip_$edge r_in_$edge r_qp_$edge r_qn_$edge rf_peak_v_$edge
+    print ro_ip_$edge ro_in_$edge ro_qp_$edge ro_qn_$edge ro_i_$edge ro_q_$edge
     print i_ip_quiet_$edge i_in_quiet_$edge i_qp_quiet_$edge i_qn_quiet_$edge
     print i_ip_rf0_$edge i_in_rf0_$edge i_qp_rf0_$edge i_qn_rf0_$edge
     print i_ip_rf90_$edge i_in_rf90_$edge i_qp_rf90_$edge i_qn_rf90_$edge

@@ -1,4 +1,4 @@
-LNA noise figure at 1.84 GHz, loaded by both mixers
+LNA noise figure at 1.84 GHz and at the band edges, loaded by both mixers
 .param vdd=1.2
 
 * The sparse solver is set because KLU gives wrong .noise results.
@@ -75,12 +75,24 @@ let a_lna_im = imag(lna_gain)
 let a_in = mag(v(rf_p, rf_n))
 print a_lna_re a_lna_im a_in
 
-* Noise factor from the input-referred noise with the source silent
-noise v(xmix_i.gp, xmix_i.gn) vemf lin 1 1.84g 1.84g
+* Noise factor from the input-referred noise with the source silent, every 5 MHz from 1805 to
+* 1880 MHz, so point 7 is 1.84 GHz
+noise v(xmix_i.gp, xmix_i.gn) vemf lin 16 1.805g 1.88g
 setplot noise1
-let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*100))
+let nf_all = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*100))
+let nf_1805_db = nf_all[0]
+let nf_db = nf_all[7]
+let nf_1880_db = nf_all[15]
+let nf_band_db = vecmax(nf_all)
+let at_1840 = abs(frequency[7] - 1.84e9) lt 1e3
+if at_1840 eq 0
+  set alive = 0
+end
 if $alive
+  echo "nf_1805_db = $&nf_1805_db"
   echo "nf_db = $&nf_db"
+  echo "nf_1880_db = $&nf_1880_db"
+  echo "nf_band_db = $&nf_band_db"
 else
   echo "LNA current outside 0.5 to 8 mA, no noise figure"
 end

@@ -68,6 +68,9 @@ xwbin bb_in 0 cparasitic c=20f
 xwbqp bb_qp 0 cparasitic c=20f
 xwbqn bb_qn 0 cparasitic c=20f
 
+* PIN STEP
+.include pin_step.sp
+
 * DIVIDER STATE WITH THE LO PARKED
 * The op point sees the parked LO (clk_n high), so the master holds and the slave follows it.
 .nodeset v(i_p)={vdd} v(i_n)={vdd-0.4} v(q_p)={vdd} v(q_n)={vdd-0.4}
@@ -100,7 +103,12 @@ save @n.xmixq.xms1.nsg13_lv_nmos[ids] @n.xmixq.xms2.nsg13_lv_nmos[ids] @n.xmixq.
 save @n.xmixi.xms1.nsg13_lv_nmos[vdss] @n.xmixi.xms2.nsg13_lv_nmos[vdss] @n.xmixi.xms3.nsg13_lv_nmos[vdss] @n.xmixi.xms4.nsg13_lv_nmos[vdss]
 save @n.xmixq.xms1.nsg13_lv_nmos[vdss] @n.xmixq.xms2.nsg13_lv_nmos[vdss] @n.xmixq.xms3.nsg13_lv_nmos[vdss] @n.xmixq.xms4.nsg13_lv_nmos[vdss]
 save v(rf_p) v(rf_n)
-tran 1p 12.4n 0 2p
+* After the conversion window the pins are held, stepped and held again, each for as long as that
+* window, so the probe's beat averages out, and the step is taken against the mean of the two held
+* windows, so a slow drift of the mixer currents drops out.
+alter @vstep_on[pulse] = [ 0 1 12.4n 20p 20p 1 2 ]
+alter @vstep_size[pulse] = [ 0 20m 17n 20p 20p 4.5n 1 ]
+tran 1p 26.1n 0 2p
 
 * WINDOW OF FIVE DIVIDED PERIODS AFTER 8 NS
 let lo_period = 1/3.68e9
@@ -194,6 +202,40 @@ let r_qn = $r_qn
 print probe_re probe_im beat_i_cos_part beat_i_sin_part beat_q_cos_part beat_q_sin_part
 print r_ip r_in r_qp r_qn current_ip current_in current_qp current_qn
 
+* NODE OUTPUT RESISTANCE FROM THE PIN STEP
+* v_ip and the others are the pin voltages over the conversion window.
+let held_from = 12.62e-9
+let held_to = held_from + 16*lo_period
+let step_from = 17.22e-9
+let step_to = step_from + 16*lo_period
+let back_from = 21.72e-9
+let back_to = back_from + 16*lo_period
+foreach node ip in qp qn
+  meas tran v_$node avg v(bb_$node) from=$&start to=$&conversion_to
+  meas tran v_$node[]_before avg v(bb_$node) from=$&held_from to=$&held_to
+  meas tran v_$node[]_step avg v(bb_$node) from=$&step_from to=$&step_to
+  meas tran v_$node[]_after avg v(bb_$node) from=$&back_from to=$&back_to
+  meas tran load_$node[]_before avg load_$node from=$&held_from to=$&held_to
+  meas tran load_$node[]_step avg load_$node from=$&step_from to=$&step_to
+  meas tran load_$node[]_after avg load_$node from=$&back_from to=$&back_to
+  let v_$node[]_held = 0.5*(v_$node[]_before + v_$node[]_after)
+  let load_$node[]_held = 0.5*(load_$node[]_before + load_$node[]_after)
+end
+
+* Each channel's differential output resistance, the harmonic mean of its two sides', stands for both
+* sides, as in the gain bench, because the sides' own figures keep a little drift.
+let step_ok = 1
+foreach channel i q
+  let step_v = (v_$channel[]p_step - v_$channel[]n_step) - (v_$channel[]p_held - v_$channel[]n_held)
+  let step_i = (load_$channel[]p_step - load_$channel[]n_step) - (load_$channel[]p_held - load_$channel[]n_held)
+  let ro_$channel = step_v/step_i
+  let step_ok = step_ok and (ro_$channel gt 1e3) and (abs(step_v - 0.02) lt 0.2m)
+end
+let ro_ip = ro_i
+let ro_in = ro_i
+let ro_qp = ro_q
+let ro_qn = ro_q
+
 * SUPPLY CURRENT
 meas tran supply_avg avg i(vdd) from=$&start to=$&stop
 let idd_ma = -1000*supply_avg
@@ -201,11 +243,12 @@ let idd_ma = -1000*supply_avg
 * LIVENESS AND FIGURES
 let mixer_ua = 1e6*min(current_ip + current_in, current_qp + current_qn)
 let divider_alive = abs(divided_period*3.68e9/2 - 1) lt 0.01
-if divider_alive and mixer_ua gt 30
+if divider_alive and (mixer_ua gt 30) and step_ok
+  print v_ip v_in v_qp v_qn ro_ip ro_in ro_qp ro_qn
   print iq_phase_deg gate_swing_vppd sat_margin_v cm_out_v idd_ma
 else
-  echo lo_path is not alive: divider or mixer current missing
-  print divided_period mixer_ua
+  echo lo_path is not alive: divider, mixer current or pin step missing
+  print divided_period mixer_ua ro_ip ro_in ro_qp ro_qn
 end
 .endc
 .end

@@ -5,14 +5,15 @@ import sys
 from calibration import (PIN_LOAD_F, ROOT, channel_conversion, kit_cells, need, run_model, write_parameters)
 from figures import MeasureError as FigureError
 from figures import conversion_gain, read_figures
-from loops import MeasureError, command_environment, report, run_ngspice
+from command_bench import MeasureError, command_environment, report, run_ngspice
 
 # BLOCK AND RECEIVER DECKS
 # Each runs as its own bench runs, on this corner's header and netlist. The deck's own supply
 # parameter goes, because the header sets the corner's, and the receiver's gain runs at the band
 # centre only.
 LNA_DECK = ("bench/lna_noise.sp", [])
-MIXER_DECK = ("bench/lo_path.sp", [(".include ../circuit/divider.sp", ".include circuit/divider.sp")])
+MIXER_DECK = ("bench/lo_path.sp", [(".include ../circuit/divider.sp", ".include circuit/divider.sp"),
+                                    (".include pin_step.sp", ".include bench/pin_step.sp")])
 RECEIVER_DECK = ("bench/gain.sp", [("set edges = ( low high )", "set edges = ( centre )")])
 LOAD_PLATES_F = 32e-12   # four 8 pF plates across each channel's pins
 
@@ -37,10 +38,14 @@ def run_deck(folder, name, deck, header, netlist):
 
 def gain_parameters(lna, mixer, supply):
     """The model's parameters for a gain run: the LNA bench's gain and the mixer bench's conversion,
-    loads and currents. The DAC, comparators and LO leakage play no part in a gain and are zero."""
+    loads, output resistances and currents. The DAC, comparators and LO leakage play no part in a gain and are zero."""
     params = {"vdd": supply}
     for node in ("ip", "in", "qp", "qn"):
         params[f"r_{node}"] = need(mixer, f"r_{node}")
+        params[f"ro_{node}"] = need(mixer, f"ro_{node}")
+        if params[f"ro_{node}"] <= 0:
+            raise MeasureError(f"output resistance ro_{node} is not positive")
+        params[f"v_{node}"] = need(mixer, f"v_{node}")
     params["c_pin"] = PIN_LOAD_F
     params["c_diff"] = LOAD_PLATES_F
     for channel in ("i", "q"):

@@ -141,25 +141,73 @@ module model_tb;
     endtask
 
     // LINEARITY
-    // Integer steps from -60 dBm, so that the sweep does not accumulate rounding.
-    task automatic linearity();
-        real small_signal;
-        real previous;
-        real present;
-        real dbm;
-        small_signal = gain_db(-60.0);
-        previous = small_signal;
-        for (int step = 1; step <= 1400; step++) begin
-            dbm = -60.0 + 0.05 * step;
-            present = gain_db(dbm);
-            if (present <= small_signal - 1.0) begin
-                report("p1db_dbm", dbm - 0.05 + 0.05 * (previous - (small_signal - 1.0)) / (previous - present));
-                report("gain_small_db", small_signal);
-                return;
-            end
-            previous = present;
+    // The settled output with the swing, I and Q combined at RF 0 deg, against the linear extrapolation
+    // of its -60 dBm gain
+    real quiet_settled [2];
+
+    function automatic real settled_change(int channel, real amplitude);
+        return model.swing_output(channel, MID_SCALE, amplitude, 0.0) - quiet_settled[channel];
+    endfunction
+
+    function automatic real settled_gain_db(real dbm);
+        real amplitude;
+        amplitude = pin_amplitude(dbm);
+        return 20.0 * $log10($hypot(settled_change(I, amplitude), settled_change(Q, amplitude)) / amplitude);
+    endfunction
+
+    function automatic real lowest_pin(real amplitude);
+        real lowest;
+        lowest = model.vdd;
+        for (int channel = I; channel <= Q; channel++) begin
+            void'(model.swing_output(channel, MID_SCALE, amplitude, 0.0));
+            lowest = $min(lowest, $min(model.swing_pin_p[channel], model.swing_pin_n[channel]));
         end
-        $fatal(1, "gain did not fall by 1 dB up to +10 dBm");
+        return lowest;
+    endfunction
+
+    // Quarter-dB steps from -60 dBm find the first fall of 1 dB, and bisection places it.
+    task automatic linearity();
+        string path;
+        real   target;
+        real   low;
+        real   high;
+        real   middle;
+        real   level;
+        real   amplitude;
+
+        if (!$value$plusargs("swing=%s", path))
+            $fatal(1, "linearity mode needs +swing=FILE, the table of the clamped-pin runs");
+        model.read_swing(path);
+        for (int channel = I; channel <= Q; channel++)
+            quiet_settled[channel] = model.swing_output(channel, MID_SCALE, 0.0, 0.0);
+        // one level only, for a sweep
+        if ($value$plusargs("rf_dbm=%f", level)) begin
+            report("rf_dbm", level);
+            report("settled_gain_db", settled_gain_db(level));
+            report("gain_small_db", settled_gain_db(-60.0));
+            return;
+        end
+
+        target = settled_gain_db(-60.0) - 1.0;
+        high = -60.0;
+        for (int step = 1; step <= 280 && settled_gain_db(high) > target; step++)
+            high = -60.0 + 0.25 * step;
+        if (settled_gain_db(high) > target)
+            $fatal(1, "the settled gain did not fall by 1 dB up to +10 dBm");
+        low = high - 0.25;
+        repeat (30) begin
+            middle = 0.5 * (low + high);
+            if (settled_gain_db(middle) > target) low = middle;
+            else high = middle;
+        end
+
+        amplitude = pin_amplitude(0.5 * (low + high));
+        report("p1db_dbm", 0.5 * (low + high));
+        report("gain_small_db", target + 1.0);
+        report("swing_i_v", $abs(settled_change(I, amplitude)));
+        report("swing_q_v", $abs(settled_change(Q, amplitude)));
+        report("swing_v", $hypot(settled_change(I, amplitude), settled_change(Q, amplitude)));
+        report("pin_low_v", lowest_pin(amplitude));
     endtask
 
     initial begin

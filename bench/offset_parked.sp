@@ -28,7 +28,7 @@ let parked_q = abs(v(xdut.div_qp) - v(xdut.div_qn))
 let mixer_i = i_ip + i_in
 let mixer_q = i_qp + i_qn
 let alive = (bias_ua gt 5) and (parked_i gt 0.2) and (parked_q gt 0.2)
-let alive = alive and (mixer_i gt 60u) and (mixer_i lt 200u) and (mixer_q gt 60u) and (mixer_q lt 200u)
+let alive = alive and (mixer_i gt 40u) and (mixer_i lt 200u) and (mixer_q gt 40u) and (mixer_q lt 200u)
 
 * OFFSETS
 * At an operating point each pin sits exactly its own load current times its own resistance below

@@ -48,7 +48,7 @@ meas tran i_qn_before avg i_qn from=$&window_from to=$&window_to
 meas tran idd_avg avg i(vsupply) from=$&window_from to=$&window_to
 
 * ALIVE
-let alive = (idd_op gt 2m) and (mixer_i_avg gt 60u) and (mixer_i_avg lt 200u) and (mixer_q_avg gt 60u) and (mixer_q_avg lt 200u) and (lo_swing gt 0.3)
+let alive = (idd_op gt 2m) and (mixer_i_avg gt 40u) and (mixer_i_avg lt 200u) and (mixer_q_avg gt 40u) and (mixer_q_avg lt 200u) and (lo_swing gt 0.3)
 if alive
   let idd_ma = -1e3*idd_avg
   print idd_ma

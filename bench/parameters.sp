@@ -14,9 +14,9 @@
 .nodeset v(xdut.div_ip)={vdd} v(xdut.div_in)={vdd-0.4} v(xdut.div_qp)={vdd} v(xdut.div_qn)={vdd-0.4}
 
 * SCHEDULE
-* One transient: the LO runs for the window, 4 periods of the divided LO from 5 ns, and then parks
-* p low. The driver sets every bit high (12 to 24 ns), every bit low (24 to 36 ns), then mid-scale,
-* and strobes the comparators every 60 ns from 40 ns, each strobe 24 ns high.
+* One transient: the LO runs for the window, 4 periods of the divided LO from 5 ns, and then parks p
+* low. The driver sets every bit high (12 to 24 ns), every bit low (24 to 36 ns), then mid-scale, and
+* strobes the comparators every 60 ns from 40 ns, each strobe 24 ns high.
 .param carrier={lo_freq/2} window_periods=4 window_from=5n window_to={window_from + window_periods/carrier}
 .param lo_stop_pulses={floor(window_to*lo_freq) + 1}
 .param strobe_first=40n strobe_period=60n strobes=6 first_step_mv=3
@@ -43,6 +43,20 @@ bprobe_n 0 rf_n i={-probe_emf/2/50}*sin(2*pi*{probe_freq}*time)*0.5*(1 - tanh((t
 * From the operating point on, so the node currents are read with no differential voltage, as after
 * trim. The co-simulated driver sets no codes at the operating point (000000), which left 50 mV across
 * free pins that the pole kept through the window.
+* PIN STEP
+* Through the window the clamps alternate between +30 and -30 mV of differential voltage, one period
+* of the divided LO each, so the window's mean is still taken at zero. The difference between the
+* halves gives each channel's output resistance. The probe's beat, one cycle over the window, drops
+* out of that difference. This soon after the LO starts the currents still drift, which leaves about
+* 0.05 uA in the difference, so the step is as large as the DAC's own range (60 mV, about 0.75 uA of
+* response) rather than the gain bench's 20 mV. The pins lag the clamps by about 66 ps, so the halves
+* differ by about 46 mV, and the measured difference is taken.
+.param half_period={1/carrier}
+vpin_step pin_step 0 pwl(0 0 {window_from - 20p} 0 {window_from} 30
++ {window_from + half_period - 20p} 30 {window_from + half_period} -30
++ {window_from + 2*half_period - 20p} -30 {window_from + 2*half_period} 30
++ {window_from + 3*half_period - 20p} 30 {window_from + 3*half_period} -30
++ {window_to} -30 {window_to + 20p} 0)
 .include bench/pin_clamps.sp
 
 * COMPARATOR BISECTION
@@ -61,7 +75,7 @@ bupdate_q 0 trial_q i=(time > {strobe_first} ? 1 : 0)*v(window)*v(step)/30n*tanh
 set num_threads=1
 save v(vdd) i(vsupply) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_p) v(rf_n) v(xdut.lna_p) v(xdut.lna_n)
 save v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n) v(xdut.cmp_ip) v(xdut.cmp_in) v(xdut.cmp_qp) v(xdut.cmp_qn)
-save v(trial_i) v(trial_q) v(cm_i) v(cm_q) v(code_i5) v(code_i0) v(code_q5) v(code_q0)
+save v(trial_i) v(trial_q) v(cm_i) v(cm_q) v(code_i5) v(code_i0) v(code_q5) v(code_q0) v(pin_step)
 save @n.xdut.xbias.xcore_n1.nsg13_lv_nmos[ids] @n.xdut.xmix_i.xms1.nsg13_lv_nmos[vth]
 save @n.xdut.xdac_i.xsteer_rnd_dump.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xsteer_rnd_dump.nsg13_lv_nmos[ids]
 save $load_vectors
@@ -122,6 +136,37 @@ meas tran load_in_avg avg i_in from=$&window_from to=$&window_to
 meas tran load_qp_avg avg i_qp from=$&window_from to=$&window_to
 meas tran load_qn_avg avg i_qn from=$&window_from to=$&window_to
 print mix_ip_avg mix_in_avg mix_qp_avg mix_qn_avg load_ip_avg load_in_avg load_qp_avg load_qn_avg
+
+* NODE OUTPUT RESISTANCE FROM THE PIN STEP
+* v_ip and the others are the pin voltages at which the window's currents were read. Each channel takes
+* its differential output resistance, the harmonic mean of its two sides', for both sides.
+let step_sign = v(pin_step)/30
+let high_half = (step_sign + 1)/2
+let low_half = (1 - step_sign)/2
+foreach channel i q
+  let diff_v = v(bb_$channel[]p) - v(bb_$channel[]n)
+  let diff_i = i_$channel[]p - i_$channel[]n
+  foreach half high low
+    let weight = $half[]_half
+    let weighted_v = weight*diff_v
+    let weighted_i = weight*diff_i
+    meas tran weight_$half integ weight from=$&window_from to=$&window_to
+    meas tran v_$half integ weighted_v from=$&window_from to=$&window_to
+    meas tran i_$half integ weighted_i from=$&window_from to=$&window_to
+  end
+  let step_v_$channel = v_high/weight_high - v_low/weight_low
+  let ro_$channel = step_v_$channel/(i_high/weight_high - i_low/weight_low)
+end
+foreach node ip in qp qn
+  meas tran v_$node avg v(bb_$node) from=$&window_from to=$&window_to
+end
+let ro_ip = ro_i
+let ro_in = ro_i
+let ro_qp = ro_q
+let ro_qn = ro_q
+let step_ok = (ro_i gt 1e3) and (ro_q gt 1e3) and (step_v_i gt 36m) and (step_v_i lt 61m) and (step_v_q gt 36m) and (step_v_q lt 61m)
+print step_v_i step_v_q
+print v_ip v_in v_qp v_qn ro_ip ro_in ro_qp ro_qn
 
 * PHASORS OVER THE WINDOW
 * Sine-referenced: re is 2/T times the integral against sin, im against cos. The baseband beat of
@@ -216,13 +261,13 @@ let mixer_q = mix_qp_avg + mix_qn_avg
 let alive = (bias_ua gt 5) and (lo_swing_i gt 0.3) and (lo_swing_q gt 0.3)
 * The window's mixer currents are the switches' alone, 57 uA a channel at ss_cold on one seed.
 let alive = alive and (mixer_i gt 30u) and (mixer_i lt 200u) and (mixer_q gt 30u) and (mixer_q lt 200u)
-let alive = alive and (code_high gt 0.9*supply) and (code_low lt 0.1*supply)
+let alive = alive and (code_high gt 0.9*supply) and (code_low lt 0.1*supply) and step_ok
 let decided = weakest gt 0.8*supply
 let inside = (abs(cmp_i_offset_mv) lt 2*first_step_mv - 2*resolution_mv) and (abs(cmp_q_offset_mv) lt 2*first_step_mv - 2*resolution_mv)
 print bias_ua lo_swing_i lo_swing_q mixer_i mixer_q code_high code_low
 if alive and decided and inside
   echo "parameters_alive = 1"
 else
-  echo "parameter run not alive: bias $&bias_ua uA, LO $&lo_swing_i $&lo_swing_q V, mixers $&mixer_i $&mixer_q A, codes $&code_high $&code_low V, weakest decision $&weakest V, offsets $&cmp_i_offset_mv $&cmp_q_offset_mv mV"
+  echo "parameter run not alive: bias $&bias_ua uA, LO $&lo_swing_i $&lo_swing_q V, mixers $&mixer_i $&mixer_q A, codes $&code_high $&code_low V, weakest decision $&weakest V, offsets $&cmp_i_offset_mv $&cmp_q_offset_mv mV, output resistances $&ro_ip $&ro_in $&ro_qp $&ro_qn ohm"
 end
 .endc

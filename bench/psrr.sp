@@ -59,7 +59,7 @@ let parked_q = abs(v(xdut.div_qp) - v(xdut.div_qn))
 let mixer_i = i_ip + i_in
 let mixer_q = i_qp + i_qn
 let alive = (bias_ua gt 5) and (parked_i gt 0.2) and (parked_q gt 0.2)
-let alive = alive and (mixer_i gt 60u) and (mixer_i lt 200u) and (mixer_q gt 60u) and (mixer_q lt 200u)
+let alive = alive and (mixer_i gt 40u) and (mixer_i lt 200u) and (mixer_q gt 40u) and (mixer_q lt 200u)
 if alive eq 0
   echo "parked receiver not alive: bias $&bias_ua uA, divider $&parked_i $&parked_q V, mixer currents $&mixer_i $&mixer_q"
 end
@@ -71,6 +71,8 @@ let h_ac_q = mag(v(bb_qp) - v(bb_qn))
 
 * LO RUNNING AT BOTH SUPPLY LEVELS
 * Each side's drop is its own current times its own resistance, read at this run's operating point.
+* The load alone is taken, not the load in parallel with the node's output resistance, so this part
+* reads 0.5 to 0.8 dB high (r_o is 8 to 16 times the load), which errs on the safe side.
 * reset before each transient brings back the logic table's reset outputs, which a later analysis
 * would otherwise start without, so the divider hold is raised again after it.
 foreach level low high
@@ -131,7 +133,7 @@ foreach level low high
   meas tran code_q_high max code_q from=$&from to=$&to
   let codes_ok = (code_i_low eq 32) and (code_i_high eq 32) and (code_q_low eq 32) and (code_q_high eq 32)
   let level_alive = level_alive and codes_ok
-  let level_alive = level_alive and (mixer_i gt 60u) and (mixer_i lt 200u) and (mixer_q gt 60u) and (mixer_q lt 200u)
+  let level_alive = level_alive and (mixer_i gt 40u) and (mixer_i lt 200u) and (mixer_q gt 40u) and (mixer_q lt 200u)
   if level_alive eq 0
     echo "receiver at the $level supply not alive: bias $&bias_ua uA, divider toggling $&toggle_i $&toggle_q, mixer currents $&mixer_i $&mixer_q, codes $&codes_ok"
   end

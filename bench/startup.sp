@@ -52,7 +52,7 @@ let mixer_q = i_qp + i_qn
 meas tran mixer_i_before avg mixer_i from=$&before_from to=$&before_to
 meas tran mixer_q_before avg mixer_q from=$&before_from to=$&before_to
 let idd_ma = -1e3*idd_before
-let alive = (mixer_i_before gt 60u) and (mixer_i_before lt 200u) and (mixer_q_before gt 60u) and (mixer_q_before lt 200u)
+let alive = (mixer_i_before gt 40u) and (mixer_i_before lt 200u) and (mixer_q_before gt 40u) and (mixer_q_before lt 200u)
 
 * OFFSETS
 meas tran i_ip_before avg i_ip from=$&before_from to=$&before_to

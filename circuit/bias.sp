@@ -61,8 +61,8 @@ xout_mixi ib_mixi gate_p vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.32p ad=2.32p p
 xout_mixq ib_mixq gate_p vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.32p ad=2.32p ps=16.6u pd=16.6u
 
 * PTAT OUTPUTS
-xout_daci ip_daci ptat_p vdd vdd sg13_lv_pmos w=7.6u l=8u ng=2 as=2.2p ad=2.2p ps=15.8u pd=15.8u    $ 0.95 of xptat_p2, as the mixer loads are 6.3 kohm, not 6
-xout_dacq ip_dacq ptat_p vdd vdd sg13_lv_pmos w=7.6u l=8u ng=2 as=2.2p ad=2.2p ps=15.8u pd=15.8u
+xout_daci ip_daci ptat_p vdd vdd sg13_lv_pmos w=8.1u l=8u ng=2 as=2.35p ad=2.35p ps=16.8u pd=16.8u    $ 1.01 of xptat_p2: 6.3 kohm loads with the running switches' output resistance beside them
+xout_dacq ip_dacq ptat_p vdd vdd sg13_lv_pmos w=8.1u l=8u ng=2 as=2.35p ad=2.35p ps=16.8u pd=16.8u
 
 * BIAS OK
 xok_p ok_sense gate_p vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.32p ad=2.32p ps=16.6u pd=16.6u    $ one more core copy

@@ -9,10 +9,10 @@ xcin_n2 src_n rf_n cap_cmim w=71u l=71u
 * COMMON-GATE PAIR
 xmcg_p drn_p gate_p src_p vss sg13_lv_nmos w=112u l=0.13u ng=56 as=21.8p ad=21.2p ps=138u pd=133u   $ gm/Id near 15 at 0.63 mA; (1+A) gm a little above the match trades S11 for noise
 xmcg_n drn_n gate_n src_n vss sg13_lv_nmos w=112u l=0.13u ng=56 as=21.8p ad=21.2p ps=138u pd=133u
-xrb_p src_p vss vss rppd w=2u l=2.9u b=0   $ 410 ohm, 0.26 V at tt
-xrb_n src_n vss vss rppd w=2u l=2.9u b=0
-xrl_p vdd drn_p vss rppd w=2u l=4.35u b=0   $ 590 ohm, (R_L + R_B) I under 0.64 V at tt, so 1.45 times the current still leaves the pair saturated
-xrl_n vdd drn_n vss rppd w=2u l=4.35u b=0
+xrb_p src_p vss vss rppd w=2u l=2.5u b=0   $ 358 ohm, 0.22 V at tt
+xrb_n src_n vss vss rppd w=2u l=2.5u b=0
+xrl_p vdd drn_p vss rppd w=2u l=4.75u b=0   $ 649 ohm, (R_L + R_B) I under 0.64 V at tt, so 1.45 times the current still leaves the pair saturated
+xrl_n vdd drn_n vss rppd w=2u l=4.75u b=0
 
 * CROSS COUPLING
 xcc_p gate_p src_n cap_cmim w=70u l=70u   $ 7.3 pF, about 60 times the gate load, A near 0.96
@@ -21,24 +21,25 @@ xcc_n gate_n src_p cap_cmim w=70u l=70u
 * NEUTRALISATION
 * Kept well below the pair's 40 fF of C_gd. The large cross-coupling capacitor already holds each
 * gate, and a full-size capacitor loads the drain more than it cancels and raises the ss_hot noise figure.
-xcn_p gate_p drn_n cap_cmim w=2u l=2u   $ 6 fF
-xcn_n gate_n drn_p cap_cmim w=2u l=2u
+xcn_p gate_p drn_n cap_cmim w=1.15u l=1.15u   $ 2 fF, the smallest MIM
+xcn_n gate_n drn_p cap_cmim w=1.15u l=1.15u
 
 * GATE BIAS
 xmrep ib ib rep_source vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.18u pd=4.18u   $ 1/64 of the pair, 10 uA sets 0.63 mA
-xrrep rep_source vss vss rppd w=1u l=97u b=0   $ 64 times R_B
+xrrep rep_source vss vss rppd w=1u l=83.6u b=0   $ 64 times R_B
 xrg_p ib gate_p vss rppd w=0.5u l=38u b=0   $ 20 kohm, far above the gate node impedance
 xrg_n ib gate_n vss rppd w=0.5u l=38u b=0
 
 * INVERTER STAGE
-* The NMOS is drawn at 0.2 um because the lv NMOS threshold rises toward minimum length. Without the
-* well bias, the lower threshold gave 0.15 mA per inverter at ss_cold, against 0.10 mA at 0.13 um.
+* The NMOS is at minimum length in 16 um fingers. Narrow lv NMOS fingers are weak at 0.13 um (the same
+* width in 2.7 um fingers draws 0.51 mA at ss_hot instead of 0.63 mA), and 48 um at 0.2 um in the same
+* fingers puts more gate capacitance on the common-gate drain (0.08 dB more noise figure at ss_hot, extracted).
 xcac_p drn_p inv_p cap_cmim w=44u l=44u   $ 2.9 pF, more than gain needs, because divider loss here raises the ss_hot noise figure
 xcac_n drn_n inv_n cap_cmim w=44u l=44u
-xminv_p out_p inv_p foot vss sg13_lv_nmos w=48u l=0.2u ng=24 as=7.54p ad=6.96p ps=59.5u pd=55u   $ 1.5 mA at tt, 0.65 mA at ss_hot, with the well bias below
-xmipv_p out_p inv_p vdd nwell sg13_lv_pmos w=56u l=0.13u ng=28 as=8.7p ad=8.12p ps=68.7u pd=64.1u   $ with the NMOS, sized for the ss_hot noise figure; wider loads the common-gate drain more than it returns
-xminv_n out_n inv_n foot vss sg13_lv_nmos w=48u l=0.2u ng=24 as=7.54p ad=6.96p ps=59.5u pd=55u
-xmipv_n out_n inv_n vdd nwell sg13_lv_pmos w=56u l=0.13u ng=28 as=8.7p ad=8.12p ps=68.7u pd=64.1u
+xminv_p out_p inv_p foot vss sg13_lv_nmos w=64u l=0.13u ng=4 as=13.9p ad=9.28p ps=97.7u pd=65.2u   $ 1.46 mA at tt, 0.63 mA at ss_hot, with the well bias below
+xmipv_p out_p inv_p vdd nwell sg13_lv_pmos w=48u l=0.13u ng=8 as=8.7p ad=6.96p ps=62.9u pd=50.3u   $ 6 um fingers; 56 um gave 0.02 dB less noise figure at ss_hot but 7.8 mA at ff_cold
+xminv_n out_n inv_n foot vss sg13_lv_nmos w=64u l=0.13u ng=4 as=13.9p ad=9.28p ps=97.7u pd=65.2u
+xmipv_n out_n inv_n vdd nwell sg13_lv_pmos w=48u l=0.13u ng=8 as=8.7p ad=6.96p ps=62.9u pd=50.3u
 xrf_p out_p inv_p vss rppd w=0.5u l=120u b=0   $ 62 kohm keeps the bias loop crossover far below the output pole
 xrf_n out_n inv_n vss rppd w=0.5u l=120u b=0
 

@@ -5,7 +5,7 @@ xmpe enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58
 xmne enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * TRANSCONDUCTOR REPLICA
-xmref replica ib vss vss sg13_lv_nmos w=5.3u l=0.25u ng=1 as=1.54p ad=1.54p ps=11.18u pd=11.18u   $ 10 uA, widened from a fifth of 24 um for the lower replica drain voltage
+xmref replica ib vss vss sg13_lv_nmos w=3.3u l=0.25u ng=1 as=0.96p ad=0.96p ps=7.18u pd=7.18u   $ 10 uA sets 95 uA in each transconductor at tt, about half of it bled
 xmrepsw ib vsw replica vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u   $ one switch finger, so the replica drain sits where the transconductor drains do
 xmoff ib enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ minimum, grounds the bias when off
 xcgm ib vss cap_cmim w=12u l=12u   $ 220 fF, filters the replica gate
@@ -15,7 +15,7 @@ xmcopy mirror ib vss vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.16p ad=1.16p ps=8.5
 xmpd mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.87p ad=0.87p ps=6.87u pd=6.87u   $ long, for a 1:1 copy at low overdrive
 xmpoff mirror en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ minimum, pulls the mirror off
 xmpsw vsw mirror vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.87p ad=0.87p ps=6.87u pd=6.87u   $ 1:1, 12 uA through the shift resistor
-xrshift vsw vstack vss rppd w=0.5u l=31u b=0   $ 16 kohm, puts the switch gates 0.16 V above a transconductor Vgs
+xrshift vsw vstack vss rppd w=0.5u l=19u b=0   $ 10 kohm, puts the switch gates 0.12 V above a transconductor Vgs
 xmstack vstack vstack vss vss sg13_lv_nmos w=3u l=0.4u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u   $ a transconductor Vgs at the copy current
 xcsw vsw vss cap_cmim w=12u l=12u   $ holds the switch gate level against LO feedthrough
 
@@ -28,6 +28,13 @@ xrgp ib gp vss rppd w=0.5u l=77u b=0   $ 40 kohm, far above the gate reactance a
 xrgn ib gn vss rppd w=0.5u l=77u b=0
 xmgp xp gp vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=4.64p ad=3.48p ps=34.3u pd=25.7u   $ 50 uA, with 24 % more gm at ss_cold than 0.4 um of the same gate area
 xmgn xn gn vss vss sg13_lv_nmos w=24u l=0.25u ng=6 as=4.64p ad=3.48p ps=34.3u pd=25.7u
+
+* CURRENT BLEED
+* Each PMOS feeds about half of its transconductor's current into the drain node, so the pair runs
+* at twice the switch current. That gives 3 dB more conversion for the same load drop, and the
+* bleed's mismatch is commutated to the LO frequency like the pair's.
+xmbp xp mirror vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5 as=1.8p ad=1.8p ps=16u pd=16u   $ 2.5 times the mirror diode, near 50 uA with the drain low
+xmbn xn mirror vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5 as=1.8p ad=1.8p ps=16u pd=16u
 
 * SWITCH GATES
 xclp lo_p sp cap_cmim w=10u l=10u   $ 150 fF against about 20 fF of gate and wire

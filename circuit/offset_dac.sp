@@ -19,7 +19,7 @@ xinv_en_p en_b en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p p
 xinv_en_n en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * INPUT DIODE
-xdiode_0 ip ip vss vss sg13_lv_nmos w=1u l=32u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ eight units take the 1.7 uA PTAT input
+xdiode_0 ip ip vss vss sg13_lv_nmos w=1u l=32u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ eight units take the 1.8 uA PTAT input
 xdiode_1 ip ip vss vss sg13_lv_nmos w=1u l=32u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xdiode_2 ip ip vss vss sg13_lv_nmos w=1u l=32u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xdiode_3 ip ip vss vss sg13_lv_nmos w=1u l=32u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -63,7 +63,7 @@ xunit5_28 sink5 ip vss vss sg13_lv_nmos w=1u l=32u ng=1 as=0.29p ad=0.29p ps=2.5
 xunit5_29 sink5 ip vss vss sg13_lv_nmos w=1u l=32u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xunit5_30 sink5 ip vss vss sg13_lv_nmos w=1u l=32u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xunit5_31 sink5 ip vss vss sg13_lv_nmos w=1u l=32u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xsteer5_p out_p d5 sink5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ small switch, it carries at most 6.8 uA
+xsteer5_p out_p d5 sink5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ small switch, it carries at most 7.3 uA
 xsteer5_n out_n d5_b sink5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * BIT 4

@@ -270,3 +270,88 @@ three ngspice runs of copied decks, and derived the rest by hand from the files 
        and a looser tolerance in psrr, gain and startup; 77 CPU-seconds a run and 119.6
        CPU-minutes for the whole CI run of 4987b5e
      - CPU time in the README
+
+Third review: the signed-off receiver and the plan for band 5 and gain steps
+---------------------------------------------------------------------------
+
+One reviewer read the landed circuits, benches and extracted LNA and ran short copies of the benches,
+a second measured the circuit in band 5 and with trial step resistors, and a third read the revised
+plan. The rows for band 5 and the gain steps are open: those parts are not built, and signoff/pending
+lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The gain row multiplies the node currents by the load alone, while each node also sees the
+       switches' and DAC sinks' output resistance (79 to 107 kohm); the settled gain at ss_cold was
+       about 27.9 dB, under 28 dB
+     - serious
+     - the gain bench steps the pins by 20 mV with the RF quiet, prints r_o for each side and takes
+       the load in parallel with each channel's differential r_o; a current bleed into the
+       transconductor drains raises the conversion by about 3 dB (design notes, Settled gain and the
+       current bleed)
+     - gain row and the project row gain_layout_room (29.5 dB) at every corner with both LO edges;
+       tests/test_figures.py (settled resistance on either channel and side, missing or bad r_o)
+   * - The compression figure leaves out the baseband swing, so -14.3 dBm is at least 16 dB
+       optimistic
+     - serious
+     - the linearity bench clamps the pins at differential voltages from 0 to 0.6 V with the LO
+       running, and the model settles its outputs on that table
+     - compression row (stretch, printed as it stands); runs/linearity.md; tests/test_linearity.py
+       and tests/test_model.py
+   * - The settled definition alone lowers the least DAC range below 60 mV (58.8 mV on one of six
+       seeds at ss_cold) and breaks the gain row
+     - serious
+     - the definition lands with its recovery: the model, model_gain, the parameter run and the trim
+       run each take r_o from a pin step in their own run, the DAC's PTAT copy goes from 0.95 to
+       1.01, and the bleed raises the gain
+     - dac_range and dac_step rows; runs/calibration.md and runs/dac_step_range.md rerun;
+       tests/test_model.py and tests/test_calibration.py (settled offsets, DAC range and gain)
+   * - Band 5 has 7.5 to 9.3 dB more gain than band 3, so its swing-limited compression is near
+       -40 dBm
+     - serious
+     - four gain steps in the inverter stage, and a band input only if the lowest step cannot reach
+       -20 dBm in band 5
+     - open: signoff/pending (band 5 and gain steps)
+   * - The reference thesis' load and R_B knobs move the gain by under 4 dB
+     - serious
+     - steps as an output shunt and a feedback shunt in the inverter stage
+     - open: signoff/pending (band 5 and gain steps)
+   * - A mid-rail step switch has no gate drive at ss, 1.08 V, -20 C
+     - serious
+     - every step switch has its source at a rail, with DC blocked by a MIM where needed
+     - open: signoff/pending (band 5 and gain steps)
+   * - A resistor step against the inverter's output resistance cuts -10.4 dB at ss_hot for -6 dB at
+       tt
+     - serious
+     - steps as ratios of like parts, or shown within their window at ss_hot and ff_cold
+     - open: signoff/pending (band 5 and gain steps)
+   * - With the feedback shunt closed, the output shunt cuts only 2 dB, so 00 lands near -14 dB
+     - serious
+     - 00 is sized and measured as its own state
+     - open: signoff/pending (band 5 and gain steps)
+   * - The loops bench breaks the 62 kohm chain, which leaves a 600 ohm feedback shunt closed and
+       reads the return ratio about 40 dB low
+     - serious
+     - break the loop at the inverter gates in every step
+     - open: signoff/pending (band 5 and gain steps)
+   * - The receiver noise estimate counts the transconductors' gate-resistor noise at baseband
+       (14.3 dB at tt)
+     - minor
+     - LNA and transconductor noise at 1.84 GHz into the switches with the (2/pi)^2 factor, devices
+       after the switches at 100 kHz at the pins (bench/rx_noise.py)
+     - rx_noise bench of bench/curves.toml at four corners; tests/test_rx_noise.py; datasheet, Noise
+   * - tests/cases/lna_extracted.sp was an extraction output
+     - minor
+     - a 26-line netlist written for the test, with renumbered devices, one device as fingers and a
+       segmented feedback resistor
+     - tests/test_loops.py
+   * - calibration, model_gain and linearity imported their run helpers from the loops bench
+     - minor
+     - bench/command_bench.py holds the command environment, the ngspice runs and the report
+     - tests/test_command_bench.py (one error class across the modules)

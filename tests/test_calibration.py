@@ -23,6 +23,8 @@ def run_figures():
         "beat_i_cos_part": 2e-6, "beat_i_sin_part": -1e-6,
         "beat_q_cos_part": -1e-6, "beat_q_sin_part": -3e-6,
         "mix_ip_avg": 50e-6, "mix_in_avg": 51e-6, "mix_qp_avg": 52e-6, "mix_qn_avg": 53e-6,
+        "ro_ip": 90e3, "ro_in": 91e3, "ro_qp": 92e3, "ro_qn": 93e3,
+        "v_ip": 0.88, "v_in": 0.881, "v_qp": 0.882, "v_qn": 0.883,
         "rnd_i": 0.15e-6, "rnd_q": 0.17e-6,
         "cmp_i_offset_mv": -0.5, "cmp_q_offset_mv": 1.25,
     }
@@ -53,6 +55,7 @@ def test_conversion_and_self_mixing():
     assert params["cmp_i_offset"] == pytest.approx(-0.5e-3)
     assert params["cmp_q_offset"] == pytest.approx(1.25e-3)
     assert params["r_qn"] == 6300.0
+    assert (params["ro_ip"], params["ro_qn"], params["v_in"], params["v_qp"]) == (90e3, 93e3, 0.881, 0.882)
 
 
 def test_parameter_names_match_the_model():
@@ -76,6 +79,14 @@ def test_missing_or_broken_figures_fail():
     with pytest.raises(MeasureError):
         calibration.model_parameters(figures, 32e-12, 2e-3)
     figures = run_figures()
+    figures["ro_qp"] = 0.0
+    with pytest.raises(MeasureError):
+        calibration.model_parameters(figures, 32e-12, 2e-3)
+    figures = run_figures()
+    del figures["v_in"]
+    with pytest.raises(MeasureError):
+        calibration.model_parameters(figures, 32e-12, 2e-3)
+    figures = run_figures()
     figures["leak_im"] = math.nan
     with pytest.raises(MeasureError):
         calibration.model_parameters(figures, 32e-12, 2e-3)
@@ -83,8 +94,31 @@ def test_missing_or_broken_figures_fail():
 
 def test_offset_takes_each_side_resistance():
     # p draws 50 uA through 6 kohm, n 51 uA through 6.1 kohm: p sits 11.1 mV above n
-    assert calibration.offset_mv(50e-6, 51e-6, 6000.0, 6100.0) == pytest.approx(11.1)
-    assert calibration.offset_mv(51e-6, 50e-6, 6100.0, 6000.0) == pytest.approx(-11.1)
+    far = 1e15
+    assert calibration.offset_mv(1.2, (50e-6, 6000.0, far, 0.9), (51e-6, 6100.0, far, 0.9)) == pytest.approx(11.1)
+    assert calibration.offset_mv(1.2, (51e-6, 6100.0, far, 0.9), (50e-6, 6000.0, far, 0.9)) == pytest.approx(-11.1)
+
+
+def test_settled_offset_takes_each_side_output_resistance():
+    # 54 kohm beside 6 kohm settles at 5.4 kohm. With the pins read at 0.9 V, 50 uA through 6 kohm
+    # would put p at 0.9 V and 51 uA at 0.894 V, so only n moves: -6 mV of it settles to -5.4 mV.
+    p = (50e-6, 6000.0, 1e15, 0.9)
+    n = (51e-6, 6000.0, 54e3, 0.9)
+    assert calibration.offset_mv(1.2, p, n) == pytest.approx(5.4)
+    assert calibration.offset_mv(1.2, n, p) == pytest.approx(-5.4)
+    with pytest.raises(MeasureError):
+        calibration.offset_mv(1.2, p, (51e-6, 6000.0, 0.0, 0.9))
+
+
+def test_channel_offsets_need_every_figure():
+    figures = {"supply_v": 1.2, "after_ip": 50e-6, "after_in": 51e-6, "after_qp": 50e-6, "after_qn": 50e-6}
+    for node in ("ip", "in", "qp", "qn"):
+        figures.update({f"r_{node}": 6000.0, f"ro_{node}": 54e3, f"v_{node}": 0.9})
+    offsets = calibration.channel_offsets(figures, "after")
+    assert offsets["i"] == pytest.approx(5.4) and offsets["q"] == pytest.approx(0.0, abs=1e-12)
+    del figures["ro_qn"]
+    with pytest.raises(MeasureError):
+        calibration.channel_offsets(figures, "after")
 
 
 def test_worst_offset_in_both_orders():

@@ -62,10 +62,12 @@ def test_nonpositive_resistance_fails():
 
 
 # CONVERSION GAIN
-def gain_lines(swing_i0, swing_q0, swing_i90, swing_q90, rf_peak=1e-3):
+def gain_lines(swing_i0, swing_q0, swing_i90, swing_q90, rf_peak=1e-3, output={}):
+    """Currents for the given swings across 5 kohm loads; output resistances default to far above them."""
     lines = [f"rf_peak_v = {rf_peak}"]
     for channel in "iq":
         lines += [f"r_{channel}p = 5000", f"r_{channel}n = 5000"]
+        lines += [f"ro_{channel} = {output.get(channel, 1e15)}"]
         lines += [f"i_{channel}p_quiet = 60e-6", f"i_{channel}n_quiet = 60e-6"]
     for channel, phase, swing in (("i", "0", swing_i0), ("q", "0", swing_q0), ("i", "90", swing_i90), ("q", "90", swing_q90)):
         # a swing of +s volts: bb_p rises s/2 and bb_n falls s/2
@@ -121,6 +123,38 @@ def test_band_fails_on_a_missing_edge():
     lines = edge_lines("low", 0.030, 0.040, -0.040, 0.030)
     with pytest.raises(figures.MeasureError):
         figures.band_gain(figures.read_figures(lines), ["low", "high"])
+
+
+def test_settled_resistance_takes_the_output_resistance():
+    # 45 kohm beside 5 kohm settles at 4.5 kohm, 0.915 dB less on that channel alone
+    plain = figures.conversion_gain(figures.read_figures(gain_lines(0.050, 0.0, 0.0, 0.050)))
+    for channel, other in (("i", "q"), ("q", "i")):
+        settled = figures.conversion_gain(figures.read_figures(
+            gain_lines(0.050, 0.0, 0.0, 0.050, output={channel: 45e3})))
+        assert settled[f"gain_{channel}_db"] - plain[f"gain_{channel}_db"] == pytest.approx(20 * math.log10(0.9), abs=1e-6)
+        assert settled[f"gain_{other}_db"] == pytest.approx(plain[f"gain_{other}_db"], abs=1e-9)
+        assert settled["iq_mismatch_db"] == pytest.approx(-20 * math.log10(0.9), abs=1e-6)
+
+
+def test_settled_resistance_of_each_side():
+    # unequal loads: each side settles against its own load, 5 kohm and 10 kohm beside 45 kohm
+    lines = gain_lines(0.050, 0.0, 0.0, 0.050, output={"i": 45e3})
+    lines = [line.replace("r_in = 5000", "r_in = 10000") for line in lines]
+    settled = figures.conversion_gain(figures.read_figures(lines))
+    # p's half of the swing settles to 0.9 of 25 mV, n's current change of 5 uA to 5 uA times 8182 ohm
+    expected = 0.9 * 0.025 + 5e-6 * 10000 * 45e3 / 55e3
+    assert settled["gain_i_db"] == pytest.approx(20 * math.log10(expected / 1e-3), abs=1e-6)
+    assert figures.settled_resistance(5000, 45e3) == pytest.approx(4500)
+    assert figures.settled_resistance(45e3, 5000) == pytest.approx(4500)
+
+
+@pytest.mark.parametrize("value", [None, "0", "-80000", "nan"])
+def test_missing_or_bad_output_resistance_fails(value):
+    lines = [line for line in gain_lines(0.030, 0.040, -0.040, 0.030) if not line.startswith("ro_q ")]
+    if value is not None:
+        lines.append(f"ro_q = {value}")
+    with pytest.raises(figures.MeasureError):
+        figures.conversion_gain(figures.read_figures(lines))
 
 
 def test_dead_receiver_fails():

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
+import command_bench  # noqa: E402
 import loops  # noqa: E402
 
 
@@ -193,13 +194,20 @@ def test_senses_fit_the_lna():
 
 
 # EXTRACTED LNA
+# The case has the common-gate pair in fingers, a direct feedback resistor on the p side and a chain
+# of three segments on the n side.
 EXTRACTED = (ROOT / "tests" / "cases" / "lna_extracted.sp").read_text()
 LNA_EDITS = {**loops.LNA_PROBES, **loops.LNA_SENSES}
+LAST_SEGMENT = "X9 inv_n_probe a_n3370_1900# a_n3370_1540# rppd w=0.5u l=40u b=0"
 
 
 def with_line(extra, without=None):
     lines = [line for line in EXTRACTED.splitlines() if without is None or not line.startswith(without + " ")]
     return "\n".join(lines[:-1] + [extra, lines[-1]] if extra else lines) + "\n"
+
+
+def moved_to(text, net):
+    return [line for line in body(text) if net in line.split()]
 
 
 def test_extracted_probes_found_by_nets():
@@ -208,38 +216,44 @@ def test_extracted_probes_found_by_nets():
                      "inv_p_probe", "inv_p", "inv_n_probe", "inv_n", "src_p_sense", "src_n_sense"]
     assert sides["p"] == ("inv_p", "inv_p_probe") and sides["n"] == ("inv_n", "inv_n_probe")
     moved = [line for line in body(text) if "_probe" in line]
-    assert moved == ["X95 out_p inv_p_probe a_2450_2420# rppd w=0.5u l=120u b=0",
-                     "X210 inv_n_probe out_n a_n3370_1900# rppd w=0.5u l=120u b=0"]
+    assert moved == ["X6 out_p inv_p_probe a_2450_2420# rppd w=0.5u l=120u b=0", LAST_SEGMENT]
     assert "C0 out_p inv_p 0.31f" in body(text)
+    assert "X11 out_p inv_p foot vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.319p ad=0.29p ps=2.52u pd=2.29u" in body(text)
 
 
 def test_extracted_sense_takes_only_the_paths_to_vss():
     text, _, sides = loops.probe_subckt(EXTRACTED, "lna", LNA_EDITS)
     sensed = [line for line in body(text) if "_sense" in line]
-    assert sensed == ["X147 src_p_sense src_p a_n690_n2460# rppd w=2u l=2.9u b=0",
-                      "X148 src_n src_n_sense a_n3510_n3260# rppd w=2u l=2.9u b=0"]
-    assert sides["src_p"] == ("src_p_sense", "vss")
-    assert "C4 src_p vss 8.4f" in body(text)
+    assert sensed == ["X1 src_n_sense src_n a_n3510_n3260# rppd w=2u l=2.9u b=0",
+                      "X10 src_p src_p_sense a_n690_n2460# rppd w=2u l=2.9u b=0"]
+    assert sides["src_p"] == ("src_p_sense", "vss") and sides["src_n"] == ("src_n_sense", "vss")
+    for line in ("X0 drn_p gate_p src_p vss", "X4 src_p gate_p drn_p vss", "X8 drn_p gate_p src_p vss",
+                 "X16 rep_source vss", "X17 foot en vss vss", "C3 src_p vss 8.4f"):
+        assert any(kept.startswith(line) for kept in body(text))
 
 
 def test_extracted_sense_takes_every_parallel_device():
     extra = "X300 src_p vss a_30_40# rppd w=2u l=2.9u b=0\nX301 vss ib src_p vss sg13_lv_nmos w=1u l=0.5u ng=1"
     text, _, _ = loops.probe_subckt(with_line(extra), "lna", LNA_EDITS)
-    sensed = [line.split()[0] for line in body(text) if "src_p_sense" in line.split()]
-    assert sorted(sensed) == ["X147", "X300", "X301"]
+    sensed = [line.split()[0] for line in moved_to(text, "src_p_sense")]
+    assert sorted(sensed) == ["X10", "X300", "X301"]
     assert "X301 src_p_sense ib src_p vss sg13_lv_nmos w=1u l=0.5u ng=1" in text
 
 
 @pytest.mark.parametrize("extra", ["C99 out_p inv_p 0.3f", "X299 inv_p out_p cap_cmim w=2u l=2u",
-                                   "X299 out_p inv_p cparasitic c=1f", "X299 out_p inv_p vss sg13_lv_nmos w=1u l=0.13u ng=1"])
+                                   "X299 out_p inv_p cparasitic c=1f", "X299 out_p inv_p vss sg13_lv_nmos w=1u l=0.13u ng=1",
+                                   "C99 out_n inv_n 0.3f", "X299 a_n3370_2650# vss cparasitic c=1f",
+                                   "X299 a_n3370_1900# a_n3370_2650# cap_cmim w=2u l=2u"])
 def test_extracted_probe_ignores_other_devices(extra):
     text, _, _ = loops.probe_subckt(with_line(extra), "lna", LNA_EDITS)
-    assert [line.split()[0] for line in body(text) if "inv_p_probe" in line.split()] == ["X95"]
+    assert [line.split()[0] for line in moved_to(text, "inv_p_probe")] == ["X6"]
+    assert moved_to(text, "inv_n_probe") == [LAST_SEGMENT]
 
 
-def test_extracted_probe_missing_fails():
-    with pytest.raises(loops.MeasureError, match="no resistor joins out_p and inv_p"):
-        loops.probe_subckt(with_line(None, without="X95"), "lna", LNA_EDITS)
+@pytest.mark.parametrize("device, side", [("X6", "out_p and inv_p"), ("X3", "out_n and inv_n")])
+def test_extracted_probe_missing_fails(device, side):
+    with pytest.raises(loops.MeasureError, match=f"no resistor joins {side}"):
+        loops.probe_subckt(with_line(None, without=device), "lna", LNA_EDITS)
 
 
 @pytest.mark.parametrize("extra", ["X299 out_p inv_p a_50_60# rppd w=0.5u l=120u b=0",
@@ -249,32 +263,37 @@ def test_extracted_probe_doubled_fails(extra):
         loops.probe_subckt(with_line(extra), "lna", LNA_EDITS)
 
 
-# A feedback resistor folded into segments, as a drawn layout gives it
-SEGMENTS = ("X400 out_p net_a a_1# rppd w=0.5u l=30u b=0\nX401 net_b net_a a_2# rppd w=0.5u l=30u b=0\n"
-            "X402 net_b inv_p a_3# rppd w=0.5u l=30u b=0\nC40 net_a vss 0.4f\nC41 net_b out_p 0.2f")
-
-
+# SEGMENTED FEEDBACK RESISTOR
 def test_segmented_feedback_resistor_moves_its_inv_end():
-    text, _, sides = loops.probe_subckt(with_line(SEGMENTS, without="X95"), "lna", LNA_EDITS)
-    assert [line for line in body(text) if "inv_p_probe" in line.split()] == ["X402 net_b inv_p_probe a_3# rppd w=0.5u l=30u b=0"]
-    assert sides["p"] == ("inv_p", "inv_p_probe")
+    text, _, sides = loops.probe_subckt(EXTRACTED, "lna", LNA_EDITS)
+    assert moved_to(text, "inv_n_probe") == [LAST_SEGMENT]
+    assert sides["n"] == ("inv_n", "inv_n_probe")
+    for line in ("X12 out_n a_n3370_2650#", "X3 a_n3370_2650# a_n3370_1900#"):
+        assert any(kept.startswith(line + " ") for kept in body(text))
+
+
+def test_segmented_chain_turned_around_moves_its_inv_end():
+    turned = with_line("X9 a_n3370_1900# inv_n a_n3370_1540# rppd w=0.5u l=40u b=0", without="X9")
+    text, _, _ = loops.probe_subckt(turned, "lna", LNA_EDITS)
+    assert moved_to(text, "inv_n_probe") == ["X9 a_n3370_1900# inv_n_probe a_n3370_1540# rppd w=0.5u l=40u b=0"]
 
 
 def test_segmented_chain_with_a_tap_is_no_resistor():
-    tapped = SEGMENTS + "\nX403 vss net_a vss vss sg13_lv_nmos w=1u l=0.13u ng=1"
-    with pytest.raises(loops.MeasureError, match="no resistor joins out_p and inv_p"):
-        loops.probe_subckt(with_line(tapped, without="X95"), "lna", LNA_EDITS)
+    tapped = with_line("X299 vss a_n3370_2650# vss vss sg13_lv_nmos w=1u l=0.13u ng=1")
+    with pytest.raises(loops.MeasureError, match="no resistor joins out_n and inv_n"):
+        loops.probe_subckt(tapped, "lna", LNA_EDITS)
 
 
 def test_two_segmented_chains_fail():
-    second = SEGMENTS.replace("X40", "X50").replace("net_a", "net_c").replace("net_b", "net_d").replace("C4", "C5")
+    second = ("X300 out_n a_1# a_2# rppd w=0.5u l=40u b=0\nX301 a_3# a_1# a_4# rppd w=0.5u l=40u b=0\n"
+              "X302 a_3# inv_n a_5# rppd w=0.5u l=40u b=0")
     with pytest.raises(loops.MeasureError, match="2 resistor chains"):
-        loops.probe_subckt(with_line(SEGMENTS + "\n" + second, without="X95"), "lna", LNA_EDITS)
+        loops.probe_subckt(with_line(second), "lna", LNA_EDITS)
 
 
 def test_extracted_sense_missing_fails():
     with pytest.raises(loops.MeasureError, match="joins src_p and vss"):
-        loops.probe_subckt(with_line(None, without="X147"), "lna", LNA_EDITS)
+        loops.probe_subckt(with_line(None, without="X10"), "lna", LNA_EDITS)
 
 
 def test_inverter_current():
@@ -360,7 +379,7 @@ wrdata known_current.txt i(vinject)
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_injection_in_ngspice(tmp_path):
-    loops.run_ngspice(tmp_path, "known.sp", KNOWN_LOOP)
+    command_bench.run_ngspice(tmp_path, "known.sp", KNOWN_LOOP)
     frequency, ratios = loops.return_ratio(tmp_path, "known", "fwd", "ret", "vinject")
     for f, ratio in zip(frequency, ratios):
         s = 2j * cmath.pi * f

@@ -79,19 +79,60 @@ The power-down figures come from `signoff sim bench/curves.toml power_down --cor
 
 ## Noise
 
-The LNA's noise figure is in the table above. The receiver's noise figure with the mixers is an estimate, because ngspice has no periodic noise analysis. The rx_noise bench freezes the mixers in one LO phase and reads the baseband differential output noise at 100 kHz (`signoff sim bench/curves.toml rx_noise --corner tt,ss_hot,ss_cold,ff_cold`). The estimate is F = F_LNA + N_bb / (2 G^2 4kT 100 ohm), a double-sideband figure, with G the I channel's output per volt of source EMF (the gain row's receiver gain at LO 3.68 GHz times the pins' share of the EMF from the LNA bench).
+The LNA's noise figure is a row of the table above. The receiver's noise figure with the mixers is an estimate from .noise, because ngspice has no periodic noise analysis. The rx_noise bench runs the whole receiver with the extracted LNA and freezes both mixers in one LO phase (xms1 and xms4 on), then splits the noise at the switches:
+
+| Part | Read at | Devices counted |
+|---|---|---|
+| RF | 1.84 GHz, as noise current into the switches | the LNA, and every mixer device ahead of the switches: transconductor pair, 40 kohm gate resistors, current bleed with its mirror, replica bias |
+| Baseband | 100 kHz at the I pins | switches and their gate bias, loads, pole capacitors, offset DACs, comparators |
+| Left out | | bias block, LO path, logic and pin drivers, and the bench's steering resistors |
+
+A running LO moves the low-frequency noise of everything ahead of the switches to the LO frequency, so the transconductors' gate resistors, pair and bleed are not counted at baseband. ngspice gives every device's share of the output noise, and bench/rx_noise.py sums the shares by instance name. Any mixer device that is not on the switch side counts at RF.
+
+The signal reference is the conversion from the source EMF, taken in the same run. A differential test current at the I pins gives their impedance at 1.84 GHz, which refers the RF output to the switch current i_d = (i_xp - i_xn)/2, and their impedance Z_bb at 100 kHz. With G_m the switch current per volt of EMF at 1.84 GHz, a square-wave LO gives G = (2/pi) G_m Z_bb from the EMF to the pins. The noise factor is
+
+F = 1 + (N_rf / G_m^2 + N_bb / (2 G^2)) / (4 k T0 100 ohm), with T0 = 290 K,
+
+where N_rf is the counted RF noise current density and N_bb the counted noise density at the pins. This is a double-sideband figure. Source noise from both f_LO + f and f_LO - f reaches the baseband at f, which gives the factor 2, and both sidebands carry the wanted signal at zero IF. A single-sideband figure would be 3 dB higher. The RF part's own noise folds in the same way as the source's, so it needs no conversion factor.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Baseband output noise at 100 kHz, switches frozen | 240 nV/rtHz | 268 nV/rtHz | 213 nV/rtHz | 216 nV/rtHz |
-| G, output per source EMF | 28.7 dB | 25.8 dB | 23.1 dB | 30.2 dB |
-| Receiver noise figure, estimate | 14.3 dB | 17.9 dB | 18.6 dB | 12.1 dB |
+| LNA noise into the switches at 1.84 GHz | 7.37 pA/rtHz | 5.62 pA/rtHz | 4.42 pA/rtHz | 8.60 pA/rtHz |
+| Transconductor noise (pair, gate resistors, bleed) into the switches at 1.84 GHz | 2.96 pA/rtHz | 3.00 pA/rtHz | 2.46 pA/rtHz | 2.93 pA/rtHz |
+| G_m, switch current per volt of EMF at 1.84 GHz | 4.97 mS | 3.33 mS | 2.83 mS | 6.39 mS |
+| RF part referred to the EMF | 1.60 nV/rtHz | 1.91 nV/rtHz | 1.78 nV/rtHz | 1.42 nV/rtHz |
+| Devices after the switches at the pins, 100 kHz | 24.3 nV/rtHz | 29.2 nV/rtHz | 21.9 nV/rtHz | 20.0 nV/rtHz |
+| Baseband part referred to the EMF | 0.46 nV/rtHz | 0.76 nV/rtHz | 0.67 nV/rtHz | 0.32 nV/rtHz |
+| G, EMF to the I pins | 31.5 dB | 28.7 dB | 27.3 dB | 32.9 dB |
+| Noise figure of the RF part alone | 4.15 dB | 5.16 dB | 4.75 dB | 3.55 dB |
+| Receiver noise figure, double sideband, estimate | 4.36 dB | 5.62 dB | 5.14 dB | 3.67 dB |
+| Old method: every device at the pins, 100 kHz | 374 nV/rtHz | 412 nV/rtHz | 342 nV/rtHz | 337 nV/rtHz |
+| Old method: noise figure | 15.2 dB | 18.7 dB | 18.5 dB | 13.1 dB |
 
-The estimate is pessimistic. With the switches frozen, the low-frequency noise of each transconductor's 40 kohm gate resistors and of the pair itself reaches the output directly, while the running LO would move it to the LO frequency. A hand estimate of the gate resistors alone (4kT times 40 kohm at each gate, about 0.8 mS of transconductance into 6.3 kohm) gives about 180 nV/rtHz of the 240 nV/rtHz at tt. Folding of noise from the LO's harmonics is left out.
+The table comes from `signoff sim bench/curves.toml rx_noise --corner tt,ss_hot,ss_cold,ff_cold -j 2`, about 11 s of CPU a corner. For reference, the source's own noise is 1.27 nV/rtHz of EMF. The old method counted every device at 100 kHz with the switches frozen, plus the LNA at RF. The transconductors' gate resistors alone give about 300 nV/rtHz of its 374 nV/rtHz at tt. The left-out devices give 0.66 nV/rtHz at the pins at tt.
+
+The script fails the run unless the harness's 50 ohm source resistors, read at 1.84 GHz through the same transfer, come back as 4kT 100 ohm at the simulation temperature within 2 %. The LNA's share alone gives the LNA row's noise figure within 0.01 dB at every corner (3.76 dB at tt), because both read the same noise through the same transfer. The RF part is most of the figure, and the LNA most of that.
+
+The estimate leaves out the switches' noise while both pairs conduct during an LO edge, noise folded from the LO's odd harmonics, and LO phase noise. G assumes ideal commutation. The real LO's finite edges lower the conversion, which raises only the baseband part. On the mixer without its current bleed, G from this bench at tt was 28.8 dB, within 0.1 dB of the gain bench's conversion referred to the EMF. The same run gave 240 nV/rtHz and 14.2 dB by the old method, where the earlier estimate with the LNA row's figure gave 14.3 dB, and 4.40 dB by the new one.
 
 ## Linearity
 
-The RF path first expands, because the mixer's transconductor pair runs in weak inversion: the gain rises by about 3 dB near -20 dBm before it falls. The compression point is where it has fallen 1 dB below its small-signal value. The model's fit and sweep are in runs/linearity.md (`make linearity_sweep`). These figures come from currents averaged over the probe's beat, so they leave out the baseband swing. At zero IF, with about 35 dB of gain from the pins at tt, a hand estimate puts the DC outputs' swing at the on switch's 0.35 V of saturation margin near -32 dBm, which would limit the compression point there.
+The input 1 dB compression point comes from the model and includes the baseband swing. At zero IF an in-band tone lies below the 400 kHz pole, so the whole conversion gain appears as DC at the pins, and the pins must settle where each load carries its node's current. The linearity bench (bench/compression.sp, run by bench/linearity.py) takes the model's parameters from one transient of the whole receiver with the LO running, the extracted LNA and the pins clamped at their settled reference voltages:
+
+- a probe at 5/4 of the carrier gives the conversion at -50 dBm and the RF path's k3 and k5 from its changes at -20 and -14 dBm,
+- a tone at the carrier at 0 deg gives the LNA gain at -50 dBm and, at -32 dBm, the rise of each node's mean current, which grows with the square of the mixer input,
+- at -32 dBm the pins are clamped 0.2 to 1.2 V apart, and the current of the node with the larger current, taken down by half of that, gives each channel's swing table.
+
+We take the pin dependence at -32 dBm and not with a small probe. A node taken 0.4 V down loses about the same fraction of its current there as at its quiescent current (12 % at tt), but near the compression point it carries about three times as much, so a table at the quiescent current would give a third of the loss. The rise of the mean current (about 75 % at -32 dBm at tt) takes both pins of a channel down with the signal. The model settles each pin on its node's current at that pin and finds where the settled output, I and Q combined for a tone at the carrier at 0 deg, falls 1 dB below its small-signal gain.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Input 1 dB compression | -32.3 dBm | -32.4 dBm | -34.8 dBm | -32.2 dBm |
+| Small-signal settled gain in the model | 36.0 dB | 32.5 dB | 29.8 dB | 37.9 dB |
+| Settled output at compression, I and Q combined | 0.59 V | 0.40 V | 0.24 V | 0.73 V |
+| Lowest pin at compression | 0.47 V | 0.43 V | 0.68 V | 0.53 V |
+
+These come from `signoff sim signoff/azofrontend.toml linearity --corner tt,ss_hot,ss_cold,ff_cold -j 2`, and runs/linearity.md gives the settled gain against input power. Every corner misses the -30 dBm stretch limit at full gain, and the row is printed as it stands. At ss_cold the output swings least, and the compression comes from the RF path and from the mean current, whose rise per squared mixer input is 1.6 times that at tt. The bench does not run the settled output itself on transistors, because each level would need several microseconds of the 400 kHz pole. The model leaves out the change of phase with level and the small-current node's own curve below its reference, which takes the large-current node's.
 
 ## Curves
 

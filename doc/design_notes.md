@@ -75,6 +75,7 @@ These entries come from the second pass over the corners and crossings, before a
 - **Feedback resistors in segments.** The layout folds each 62 kohm feedback resistor into four segments, which the extraction keeps as four devices, so the loops bench found no resistor from out_p to inv_p. The bench now follows a series chain of resistors whose inner nets touch nothing else.
 - **DAC codes in the second transient.** In a deck with the logic's reset table, a second transient started with the codes at 000000, so the gain bench's second LO edge ran with 79 mV of DAC offset at tt. The gain came out right, because it is taken against the same window's quiet current, but the edge's operating point was wrong. gain and psrr now reset the circuit before each transient and check that the codes stay at mid-scale in every window.
 - **Supply rejection fell with this revision.** The parked part of psrr at ss_cold fell from -47 to -40 dB over the same three seeds, between the first cut's LNA and the drawn one with its wider inverters and the 1 pF mixer coupling. The inverter outputs sit near half of vdd and follow it, and the larger MIM passes more of that ripple into the transconductor gates, which is the likely path; the two changes were not run apart. The worst of three seeds is -36.2 dB against the -33 dB target and the -30 dB row.
+- **Noise figure across the band at ss_hot.** The extracted noise figure at ss_hot was 4.42, 4.45 and 4.48 dB at 1805, 1840 and 1880 MHz, against the plan's 4.3 dB for the drawn LNA. On the schematic at ss_hot, 30 fF more on each common-gate drain or each inverter input cost 0.11 dB, 43 fF on each source 0.02 dB, 43 fF on each gate 0.03 dB, and 30 fF on each output nothing. With every routable wire on the drain and inverter-input nets taken out of the extracted netlist the figure was still 4.34 dB, so the wiring alone could not reach 4.3 dB. Three attempts in the circuit, each drawn and extracted: R_L and R_B at 4.8 and 2.5 um with a smaller neutralising MIM, a narrower coupling MIM, 48 um inverter NMOS at 0.15 um and a stronger well sink gave 4.36 dB; with 62.4 um NMOS at 0.13 um in 24 fingers, 4.33 dB; a sweep of the NMOS finger width gave 4.32 dB at 3.1 um down to 4.27 dB at 16 um, because narrow lv NMOS fingers at 0.13 um are weak (64 um in 2.7 um fingers draws 0.51 mA at ss_hot, in 16 um fingers 0.63 mA, with less gate capacitance on the common-gate drain than 48 um at 0.2 um). We kept 64 um NMOS in 16 um fingers, 48 um PMOS in 6 um fingers, R_L 649 ohm and R_B 358 ohm (the same sum), and the smallest neutralising MIM that DRC allows (2 fF). The narrower coupling MIM was dropped, because it cost 0.06 dB of S11 at the ff, 1.08 V, 85 C crossing, and so was R_L at 4.8 um, which left 0.6397 V of the 0.64 V headroom rule. The noise figure at ss_hot is now 4.24, 4.26 and 4.28 dB across the band (`signoff sim signoff/lna.toml lna_noise --corner ss_hot`), S11 there -11.15 dB, and at the crossing 3.84 dB and -10.43 dB. The gain into the mixer inputs rose by 0.18 dB at ss_cold, and the LNA draws 7.28 mA at ff_cold against 7.25 mA.
 
 ## Mismatch and the DAC range
 
@@ -94,3 +95,13 @@ The model's per-seed parameters come from one parameter run of the whole receive
 - **The DAC's step at ss_hot is 3.1 mV in the receiver.** The model's step follows the bit currents of the parameter run: 0.222 uA a unit at ss_hot with 7.0 kohm loads, which is a 3.11 mV step and a 95 mV range. The DAC's own bench gives 2.81 mV and 87 mV there, because its PTAT input is 10 % lower than the receiver's. The plan asks for 3.0 mV at 85 C so that the half step stays within 1.5 mV. The residual row holds with room (2.5 mV at most at ss_hot), and the dac_step row is held at tt only, where it is 2.70 mV.
 - **Balanced comparator latches at the operating point.** With enable low at ff_cold, the operating point put each comparator's SR latch in its balanced state, where its two NAND gates draw 33 uA each, and the receiver read 134 uA powered down. A noiseless transient keeps that state until the first strobe. The power_down bench pulls each latch into a decided state through 1 Mohm and subtracts that current, and reads 0.08 to 0.37 uA. The LO-running benches do not strobe the comparators either, so their supply power can include up to 0.18 mW of balanced latches at a corner where the operating point takes that state.
 
+
+## Settled gain and the current bleed
+
+These entries come from reading the gain as an output pin would show it, and from the lever that recovered the room for drawing the mixers. Figures are from `signoff sim signoff/azofrontend.toml BENCH --corner CORNER` with the LNA extracted, and from the LO path bench (lo_path) where named.
+
+- **The gain read the load alone.** The gain bench multiplied the node currents by the load resistance, but each baseband node also sees the output resistance r_o of its switches and DAC sinks with the LO running. The bench now holds the pins where they are and steps them by 20 mV differential with the RF quiet, and takes each channel's differential r_o against the mean of a held window before and after the step. It is 80 kohm at tt, 98 to 125 kohm at ss_cold and 40 to 63 kohm at ss_hot (6 to 18 times the load). The gain is the current times the load in parallel with r_o. On the first cut this read 0.5 to 0.6 dB lower than before and put the extracted gain at ss_cold under 28 dB.
+- **A step against one held window read drift.** The first pin step was taken against the window before it. Seven nanoseconds after the LO path starts the mixer currents still fall by about 0.1 uA in 9 ns on both sides, against 0.13 uA of step response, so the two sides read 131 and 56 kohm in lo_path at tt. Against the mean of a held window on either side they read 77 and 81 kohm. In the gain bench the sides still differ by up to 40 % at ss_hot, while their difference does not drift, so the gain takes each channel's differential r_o (the harmonic mean of its sides) for both sides and prints the sides as well.
+- **The parameter run is too early for a separate step.** Its window ends 7 ns after the LO starts, and the DAC takes over at 12 ns. A step window after the probe window read negative r_o on one seed at ss_hot, because the probe's envelope and the start-up drift leave up to 1 uA between single periods. The clamps now alternate between +30 and -30 mV of differential voltage within the probe window itself, one divided period each, so the probe's beat drops out of the difference and the window's mean is still taken at zero. A 60 mV step (the DAC's own range) keeps the remaining drift to about 5 % of the response. This early r_o reads lower than the gain bench's (about 46 kohm at tt against 80 kohm, 40 against 48 kohm at ss_hot), so the model's DAC range and offsets lean to the safe side by up to 4 %.
+- **The settled range missed at ss_cold.** With the settled resistance the model's DAC range at ss_cold fell from 65.7 mV to 58.8 to 61.9 mV over the six seeds, two of them under 60 mV, while its step at ss_hot fell to 2.58 to 2.72 mV. The DAC's PTAT copy went from 0.95 to 1.01 of the leg (8.1 um), which restores the range with the step still under 3.0 mV at 85 C.
+- **The gain at ss_cold had no room for layout.** The settled extracted gain at ss_cold was 27.9 dB, and the plan asks for 29.5 dB so that the mixers and the LO path can still be drawn. r_o was not the lever. Switches of 0.4 um instead of 0.25 um raised it by 5 % at tt and cost 0.5 dB of conversion, and a bleed PMOS of 1 um instead of 0.5 um changed nothing (lo_path), because the output resistance comes from the switch pair's steering while both switches conduct. The lever is the transconductance. A PMOS bleed feeds about half of each transconductor's current into its drain node, so the pair runs near 95 uA at tt while the switches and loads keep 45 to 50 uA and their drop. The conversion from the mixer inputs rose by 3.5 dB at ss_cold, 3.2 dB at tt and 2.9 dB at ff, 1.08 V, 85 C (lo_path), for 0.2 mW. The replica went from 5.3 to 3.3 um for the higher current density, and the switch-gate shift resistor from 16 to 10 kohm: at 12 kohm the on switch kept 58 mV of margin in lo_path at ff, 1.08 V, 85 C, and at 10 kohm 95 mV, while the transconductor margin at ss_cold rose from 45 to 78 mV. In the receiver the settled gain is 31.0 dB at ss_cold and 33.2 dB at ss_hot (worse LO edge), and the on-switch margin at ff, 1.08 V, 85 C is 29 mV against 24 mV before. The bleed's mismatch reaches the output only through the commutation, as the pair's own does.
