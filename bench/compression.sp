@@ -17,18 +17,18 @@
 * then clamped at their reference voltages. With the RF quiet, one window reads the static currents
 * and one the output resistance, with the pins 0.1 V apart. A probe at 5/4 of the carrier then beats
 * once in the first window of 4 periods. A tone at the carrier follows at 0 deg, first at -50 dBm for
-* the LNA gain and then at -32 dBm, where six windows clamp the pins 0.2 to 1.2 V apart. The pins
-* then return to their references and the probe comes back at -20 and -14 dBm. The return gets
-* three periods, because the jump from 1.2 V disturbs the conversion for about one.
+* the LNA gain and then at -32 dBm, where eight windows take one pin of each channel 0.1 to 0.8 V
+* down. The pins then return to their references and the probe comes back at -20 and -14 dBm. The
+* return gets three periods, because the jump from 0.8 V disturbs the conversion for about one.
 * The -32 dBm windows wait 62 periods (34 ns) for the bias to follow the tone: at ss_cold the larger
 * node current fell by 17 % and the rise of the mean by half over the first 35 ns, most of it in 20.
 .param carrier={lo_freq/2} period={1/carrier} probe_freq={carrier*5/4} span={4*period} short={2*period}
 .param reference_at={9*period} quiet_from={11*period} step_from={14*period} first_from={17*period}
 .param small_from={22*period} large_from={86*period}
-.param clamp1_from={89*period} clamp2_from={92*period} clamp3_from={95*period}
-.param clamp4_from={98*period} clamp5_from={101*period} clamp6_from={104*period}
-.param second_from={109*period} third_from={114*period}
-.param step=0.1 clamp1=0.2 clamp2=0.4 clamp3=0.6 clamp4=0.8 clamp5=1.0 clamp6=1.2
+.param clamp1_from={89*period} clamp2_from={92*period} clamp3_from={95*period} clamp4_from={98*period}
+.param clamp5_from={101*period} clamp6_from={104*period} clamp7_from={107*period} clamp8_from={110*period}
+.param second_from={115*period} third_from={120*period}
+.param step=0.1 clamp1=0.1 clamp2=0.2 clamp3=0.3 clamp4=0.4 clamp5=0.5 clamp6=0.6 clamp7=0.7 clamp8=0.8
 .csparam carrier={carrier}
 .csparam period={period}
 .csparam probe_freq={probe_freq}
@@ -46,6 +46,8 @@
 .csparam clamp4_from={clamp4_from}
 .csparam clamp5_from={clamp5_from}
 .csparam clamp6_from={clamp6_from}
+.csparam clamp7_from={clamp7_from}
+.csparam clamp8_from={clamp8_from}
 .csparam second_from={second_from}
 .csparam third_from={third_from}
 
@@ -53,7 +55,7 @@
 * Available power from the 100 ohm source. The probe at 5/4 of the carrier is at -50 dBm in the
 * first window and at -20 and -14 dBm in the last two, which bracket the RF path's fall through 1 dB
 * below its small-signal gain after it first expands. The tone at the carrier is at -50 dBm, then at
-* -32 dBm, where the larger node current of each channel is 2.5 to 3 times its static current, as
+* -32 dBm, where the larger node current of each channel is about 2.5 times its static current, as
 * near the compression point at tt.
 .param dbm_first=-50 dbm_second=-20 dbm_third=-14 dbm_small=-50 dbm_large=-32
 .param emf_first={sqrt(0.8*10^(dbm_first/10))} emf_second={sqrt(0.8*10^(dbm_second/10))}
@@ -75,40 +77,47 @@ bcarrier_p 0 rf_p i=v(carrier_level)/100*sin(2*pi*{carrier}*time)
 bcarrier_n 0 rf_n i=-v(carrier_level)/100*sin(2*pi*{carrier}*time)
 
 * PIN CLAMPS
-* Each pin is held through 1 ohm at its reference plus or minus half the clamp voltage. The
-* references are set at reference_at, just before the clamps close. A channel's sign is set after
-* the -32 dBm window, so that its clamps take the node with the larger current down.
+* Each pin is held through 1 ohm at its reference, p half the step above and n half below it, and
+* one pin of each channel the clamp voltage down. The references are set at reference_at, just
+* before the clamps close. A channel's sign is set after the -32 dBm window, so that the clamp takes
+* the node with the larger current down: n for 1 and p for -1. The other pin stays at its
+* reference, because above vdd it would take currents that a settled pin never sees. The first
+* clamp step waits a quarter period after the sign is set, because a sign that changed while the
+* clamp was moving stopped the run with too small a time step.
 vclamp_on clamp_on 0 pwl(0 0 {reference_at} 0 {reference_at + 50p} 1)
-vclamp clamp 0 pwl(0 0 {step_from - period} 0 {step_from - period + 50p} {step}
-+ {first_from - period} {step} {first_from - period + 50p} 0
-+ {clamp1_from - period} 0 {clamp1_from - period + 50p} {clamp1}
+vstep pin_step 0 pwl(0 0 {step_from - period} 0 {step_from - period + 50p} {step}
++ {first_from - period} {step} {first_from - period + 50p} 0)
+vclamp clamp 0 pwl(0 0 {clamp1_from - 0.75*period} 0 {clamp1_from - 0.75*period + 50p} {clamp1}
 + {clamp2_from - period} {clamp1} {clamp2_from - period + 50p} {clamp2}
 + {clamp3_from - period} {clamp2} {clamp3_from - period + 50p} {clamp3}
 + {clamp4_from - period} {clamp3} {clamp4_from - period + 50p} {clamp4}
 + {clamp5_from - period} {clamp4} {clamp5_from - period + 50p} {clamp5}
 + {clamp6_from - period} {clamp5} {clamp6_from - period + 50p} {clamp6}
-+ {second_from - 3*period} {clamp6} {second_from - 3*period + 50p} 0)
++ {clamp7_from - period} {clamp6} {clamp7_from - period + 50p} {clamp7}
++ {clamp8_from - period} {clamp7} {clamp8_from - period + 50p} {clamp8}
++ {second_from - 3*period} {clamp8} {second_from - 3*period + 50p} 0)
 vreference_ip reference_ip 0 0
 vreference_in reference_in 0 0
 vreference_qp reference_qp 0 0
 vreference_qn reference_qn 0 0
 vsign_i sign_i 0 1
 vsign_q sign_q 0 1
-bclamp_ip 0 bb_ip i=v(clamp_on)*(v(reference_ip) + 0.5*v(sign_i)*v(clamp) - v(bb_ip))
-bclamp_in 0 bb_in i=v(clamp_on)*(v(reference_in) - 0.5*v(sign_i)*v(clamp) - v(bb_in))
-bclamp_qp 0 bb_qp i=v(clamp_on)*(v(reference_qp) + 0.5*v(sign_q)*v(clamp) - v(bb_qp))
-bclamp_qn 0 bb_qn i=v(clamp_on)*(v(reference_qn) - 0.5*v(sign_q)*v(clamp) - v(bb_qn))
+bclamp_ip 0 bb_ip i=v(clamp_on)*(v(reference_ip) + 0.5*v(pin_step) - 0.5*(1 - v(sign_i))*v(clamp) - v(bb_ip))
+bclamp_in 0 bb_in i=v(clamp_on)*(v(reference_in) - 0.5*v(pin_step) - 0.5*(1 + v(sign_i))*v(clamp) - v(bb_in))
+bclamp_qp 0 bb_qp i=v(clamp_on)*(v(reference_qp) + 0.5*v(pin_step) - 0.5*(1 - v(sign_q))*v(clamp) - v(bb_qp))
+bclamp_qn 0 bb_qn i=v(clamp_on)*(v(reference_qn) - 0.5*v(pin_step) - 0.5*(1 + v(sign_q))*v(clamp) - v(bb_qn))
 
 .control
 set num_threads=1
-save v(vdd) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_p) v(rf_n) v(xdut.lna_p) v(xdut.lna_n) v(clamp)
+save v(vdd) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_p) v(rf_n) v(xdut.lna_p) v(xdut.lna_n) v(clamp) v(pin_step)
 save v(xdut.loi_p) v(xdut.loi_n)
 save $load_vectors
-* ngspice went one step past a stop time that ends the last window after the resumes, and failed
-* there, so the run ends one period later.
+* After a resume, ngspice went on past the transient's end and could fail there, so the run ends on
+* a stop condition one period after the last window, inside the transient.
 let stop = third_from + span + period
+let transient_end = stop + 2*period
 stop when time > $&reference_at
-tran 1p $&stop 0 1n
+tran 1p $&transient_end 0 1n
 
 * REFERENCE PINS
 * Each pin is clamped where its load carries the node's current over the two periods before the
@@ -152,6 +161,7 @@ foreach channel i q
   echo "sign_$channel = $&sign"
 end
 delete all
+stop when time > $&stop
 resume
 
 let i_ip = $load_ip
@@ -227,9 +237,11 @@ let length_clamp3 = short
 let length_clamp4 = short
 let length_clamp5 = short
 let length_clamp6 = short
+let length_clamp7 = short
+let length_clamp8 = short
 let length_second = span
 let length_third = span
-foreach window quiet step first small large clamp1 clamp2 clamp3 clamp4 clamp5 clamp6 second third
+foreach window quiet step first small large clamp1 clamp2 clamp3 clamp4 clamp5 clamp6 clamp7 clamp8 second third
   let from = $window[]_from
   let to = from + length_$window
   foreach node ip in qp qn
@@ -238,7 +250,8 @@ foreach window quiet step first small large clamp1 clamp2 clamp3 clamp4 clamp5 c
     print current_$node[]_$window pin_$node[]_$window
   end
   meas tran clamp_v_$window avg v(clamp) from=$&from to=$&to
-  print clamp_v_$window
+  meas tran step_v_$window avg v(pin_step) from=$&from to=$&to
+  print clamp_v_$window step_v_$window
 end
 
 * STATIC CURRENTS AND OUTPUT RESISTANCE
@@ -252,7 +265,7 @@ print current_ip current_in current_qp current_qn
 foreach channel i q
   let change_p = current_$channel[]p_step - current_$channel[]p_quiet
   let change_n = current_$channel[]n_step - current_$channel[]n_quiet
-  let ro_$channel[]p = clamp_v_step/(change_p - change_n)
+  let ro_$channel[]p = step_v_step/(change_p - change_n)
   let ro_$channel[]n = ro_$channel[]p
 end
 print ro_ip ro_in ro_qp ro_qn

@@ -9,7 +9,7 @@ from command_bench import MeasureError, command_environment, report, run_ngspice
 from model_gain import gain_parameters
 
 WINDOWS = ("first", "second", "third")
-CLAMPS = ("clamp1", "clamp2", "clamp3", "clamp4", "clamp5", "clamp6")
+CLAMPS = ("clamp1", "clamp2", "clamp3", "clamp4", "clamp5", "clamp6", "clamp7", "clamp8")
 NODES = ("ip", "in", "qp", "qn")
 PIN_TOLERANCE_V = 2e-3   # a clamp that held its pin within this
 
@@ -64,9 +64,9 @@ def carrier_gain(figures):
 
 
 def swing_table(figures):
-    """Each channel's rows (clamp voltage, currents of the node taken down and of the other node, each
-    relative to its unclamped pin) at the -32 dBm carrier. The deck's sign picks the node with the
-    larger current, n for 1 and p for -1, and the other pin went up by as much."""
+    """Each channel's rows (how far the clamp took one pin down, currents of that node and of the other
+    node, each relative to its unclamped pin) at the -32 dBm carrier. The deck's sign picks the node
+    with the larger current to take down, n for 1 and p for -1, and the other pin stays put."""
     table = {}
     for channel in ("i", "q"):
         sign = need(figures, f"sign_{channel}")
@@ -81,14 +81,24 @@ def swing_table(figures):
             volts = need(figures, f"clamp_v_{window}")
             if volts <= rows[-1][0]:
                 raise MeasureError(f"the clamp voltages do not rise at the {window} window")
-            for node, side in ((down, -1), (up, 1)):
-                target = need(figures, f"v_{node}") + side * 0.5 * volts
+            for node, drop in ((down, volts), (up, 0.0)):
+                target = need(figures, f"v_{node}") - drop
                 if abs(need(figures, f"pin_{node}_{window}") - target) > PIN_TOLERANCE_V:
                     raise MeasureError(f"the clamp did not hold bb_{node} at {target:.3f} V in the {window} window")
             rows.append((volts, *(need(figures, f"current_{node}_{window}") / reference
                                   for node, reference in zip((down, up), unclamped))))
-        table[channel] = rows
+        table[channel] = falling_part(rows)
     return table
+
+
+def falling_part(rows):
+    """The rows up to the first in which the node taken down draws more than in the one before. Below
+    that its switch and transconductor have both left saturation, the currents climb with the drop,
+    and no pin settles there."""
+    for index in range(1, len(rows)):
+        if rows[index][1] > rows[index - 1][1]:
+            return rows[:index]
+    return rows
 
 
 def mean_rise(figures):
@@ -109,8 +119,8 @@ def mean_rise(figures):
 
 def write_swing(path, table, rise, about):
     lines = [f"# {about}",
-             "# channel, clamp voltage (V), currents of the node taken down and of the other node, each",
-             "# relative to its unclamped pin"]
+             "# channel, how far one pin is taken down (V), currents of that node and of the other node,",
+             "# each relative to its unclamped pin"]
     for channel in ("i", "q"):
         lines += [f"swing {channel} " + " ".join(f"{value:.10g}" for value in row) for row in table[channel]]
     lines.append("# rise of the mean node current per squared mixer-input amplitude (A/V^2)")

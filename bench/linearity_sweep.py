@@ -74,12 +74,13 @@ def main(argv):
 
     lines = ["# Input compression from the model", "",
              f"Made by `{args.command}`. Each corner's parameters come from its linearity bench, which "
-             "runs the whole receiver with the LO running. The model takes the RF path from the probe at 5/4 "
-             "of the carrier (conversion at -50 dBm, k3 and k5 from the changes at -20 and -14 dBm), the LNA "
-             "gain, the rise of the mean node current and the swing table from a tone at the carrier (0 deg, "
-             "-50 and -32 dBm), the table with the pins clamped 0.2 to 1.2 V apart. It then settles each pin "
-             "where its load carries its node's current, for a tone at the carrier at 0 deg, and adds I and Q. "
-             "The compression point is where that settled output has fallen 1 dB below its small-signal gain.",
+             "runs the whole receiver with the LO running. The model takes the RF path from a probe at 5/4 "
+             "of the carrier (conversion at -50 dBm, k3 and k5 from the changes at -20 and -14 dBm), and the "
+             "LNA gain, the rise of the mean node current and the swing table from a tone at the carrier at "
+             "0 deg (-50 and -32 dBm), with one pin of each channel clamped 0.1 to 0.8 V down at -32 dBm. It "
+             "then settles both pins of each channel where their loads carry their nodes' currents, for a "
+             "tone at the carrier at 0 deg, and adds I and Q. The compression point is where that settled "
+             "output has fallen 1 dB below its small-signal gain.",
              "",
              "| Corner | Input 1 dB compression | Small-signal settled gain | Output at compression, I and Q "
              "| Lowest pin there | RF path change at -20 dBm | RF path change at -14 dBm |",

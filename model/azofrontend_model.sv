@@ -268,10 +268,10 @@ module azofrontend_model (
     endfunction
 
     // SWING TABLE
-    // One row per channel and differential clamp voltage, from runs at zero IF with the pins clamped
-    // around their reference voltages, the node with the larger current taken down by half the
-    // voltage. The two columns after the voltage are that node's current and the other node's, each
-    // relative to its unclamped pin. Only the linearity mode reads it.
+    // One row per channel and clamp voltage, from runs at zero IF with the pins clamped at their
+    // reference voltages and the node with the larger current taken down by the clamp voltage. The
+    // two columns after the voltage are that node's current and the other node's, each relative to
+    // its unclamped pin. Only the linearity mode reads it.
     localparam int SWING_ROWS = 64;
     localparam int VOLTS = 0;
     localparam int RATIO = 1;
@@ -363,8 +363,8 @@ module azofrontend_model (
         end
     endtask
 
-    // A pin below its reference is read at twice its drop, linear between rows. Above the reference
-    // the first segment goes on, because only the node taken down was clamped.
+    // A pin below its reference is read at its drop, linear between rows. Above the reference the
+    // first segment goes on, because no pin was clamped above its reference.
     function automatic real swing_lookup(int channel, int column, real volts);
         int  row;
         real weight;
@@ -377,15 +377,14 @@ module azofrontend_model (
     endfunction
 
     function automatic real swing_ratio(int channel, real deviation);
-        return swing_lookup(channel, RATIO, -2.0 * deviation);
+        return swing_lookup(channel, RATIO, -deviation);
     endfunction
 
     // A node also draws more while the other pin of its channel is down, because the transconductor
-    // drains that the two share then swing further. The clamped runs give that as the other node's
-    // ratio less its own part above its reference.
+    // drains that the two share then swing further.
     function automatic real swing_cross(int channel, real other_deviation);
         if (other_deviation >= 0.0) return 1.0;
-        return swing_lookup(channel, RATIO_OTHER, -2.0 * other_deviation) / swing_ratio(channel, -other_deviation);
+        return swing_lookup(channel, RATIO_OTHER, -other_deviation);
     endfunction
 
     // NODES WITH THE SWING
@@ -422,7 +421,7 @@ module azofrontend_model (
         real low;
         real high;
         real middle;
-        low = -0.5 * swing_table[channel][swing_rows[channel] - 1][VOLTS];
+        low = -swing_table[channel][swing_rows[channel] - 1][VOLTS];
         high = vdd - (n_side ? v_ref_n[channel] : v_ref_p[channel]);
         if (swing_excess(channel, n_side, code, low, other_deviation, amplitude, phase) < 0.0)
             $fatal(1, "the %s pin of channel %s settles below the swing table at %g V of RF",

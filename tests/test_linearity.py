@@ -90,8 +90,8 @@ def test_gain_parameters_take_each_bench(tmp_path):
 # SWING
 def carrier_run(sign_i=1, sign_q=-1):
     """Carrier windows and clamps: the mixer input is 0.03 + 0.04j V for 5 mV of pins at 10 mV of EMF.
-    I's n node and Q's p node carry the larger current and are taken down, each to 0.9, 0.8, 0.6... of
-    it in the clamp windows, while the other node rises to 1.1, 1.2, 1.3... of its own."""
+    I's n node and Q's p node carry the larger current and are taken 0.1 to 0.8 V down, each to 0.9,
+    0.8, 0.6... of it, while the other node stays put and rises to 1.1, 1.2, 1.3... of its own."""
     figures = {"carrier_re_small": 0.03, "carrier_im_small": 0.04, "carrier_pins_re_small": 0.003,
                "carrier_pins_im_small": -0.004, "emf_small_v": 0.01, "emf_large_v": 0.08,
                "sign_i": sign_i, "sign_q": sign_q}
@@ -102,14 +102,14 @@ def carrier_run(sign_i=1, sign_q=-1):
         figures[f"current_{node}_quiet"] = quiet[node]
         figures[f"current_{node}_large"] = large[node]
     for index, window in enumerate(linearity.CLAMPS):
-        volts = 0.2 * (index + 1)
+        volts = 0.1 * (index + 1)
         figures[f"clamp_v_{window}"] = volts
         for channel, sign in (("i", sign_i), ("q", sign_q)):
             for side, direction in (("p", 1), ("n", -1)):
                 node = channel + side
-                figures[f"pin_{node}_{window}"] = figures[f"v_{node}"] + direction * sign * 0.5 * volts
                 taken_down = direction * sign < 0
-                share = (0.9, 0.8, 0.6, 0.5, 0.4, 0.3)[index] if taken_down else 1.1 + 0.1 * index
+                figures[f"pin_{node}_{window}"] = figures[f"v_{node}"] - (volts if taken_down else 0.0)
+                share = (0.9, 0.8, 0.6, 0.5, 0.4, 0.3, 0.25, 0.2)[index] if taken_down else 1.1 + 0.1 * index
                 figures[f"current_{node}_{window}"] = share * large[node]
     return figures
 
@@ -129,9 +129,20 @@ def test_swing_table_follows_the_node_taken_down(sign_i, sign_q):
     table = linearity.swing_table(carrier_run(sign_i, sign_q))
     for channel in ("i", "q"):
         volts, ratios, others = zip(*table[channel])
-        assert volts == pytest.approx((0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2))
-        assert ratios == pytest.approx((1.0, 0.9, 0.8, 0.6, 0.5, 0.4, 0.3))
-        assert others == pytest.approx((1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6))
+        assert volts == pytest.approx((0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8))
+        assert ratios == pytest.approx((1.0, 0.9, 0.8, 0.6, 0.5, 0.4, 0.3, 0.25, 0.2))
+        assert others == pytest.approx((1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8))
+
+
+def test_swing_table_ends_where_the_node_draws_more_again():
+    figures = carrier_run()
+    figures["current_in_clamp6"] = 0.45 * 126e-6
+    figures["current_in_clamp8"] = 0.1 * 126e-6
+    volts, ratios, _ = zip(*linearity.swing_table(figures)["i"])
+    assert volts == pytest.approx((0.0, 0.1, 0.2, 0.3, 0.4, 0.5))
+    assert ratios[-1] == pytest.approx(0.4)
+    assert len(linearity.swing_table(figures)["q"]) == 9
+    assert linearity.falling_part([(0.0, 1.0, 1.0), (0.1, 1.01, 1.0), (0.2, 0.9, 1.0)]) == [(0.0, 1.0, 1.0)]
 
 
 def test_swing_table_refuses_a_slipped_clamp_or_sign():
@@ -179,13 +190,13 @@ def test_written_swing_table_runs_the_model(tmp_path, model_vvp):
     swing = tmp_path / "swing.txt"
     linearity.write_swing(swing, linearity.swing_table(carrier_run()), {"i": 2e-4, "q": 3e-4}, "test table")
     lines = swing.read_text().splitlines()
-    assert "swing q 1.2 0.3 1.6" in lines and "rise q 0.0003" in lines
+    assert "swing q 0.8 0.2 1.8" in lines and "rise q 0.0003" in lines
     assert linearity_sweep.settled_change(model_vvp, small_parameters(tmp_path), swing, -40) == pytest.approx(0, abs=0.05)
 
 
 def test_sweep_stops_at_the_model_range(tmp_path, model_vvp):
     swing = tmp_path / "narrow.txt"
-    swing.write_text("swing i 0 1 1\nswing i 0.2 1 1\nswing q 0 1 1\nswing q 0.2 1 1\nrise i 0\nrise q 0\n")
+    swing.write_text("swing i 0 1 1\nswing i 0.1 1 1\nswing q 0 1 1\nswing q 0.1 1 1\nrise i 0\nrise q 0\n")
     nominal = ROOT / "tests" / "cases" / "model" / "nominal.txt"
     assert linearity_sweep.settled_change(model_vvp, nominal, swing, -20) is None
     swing.write_text("swing i 0 1 1\nswing i 0.2 x 1\n")

@@ -199,12 +199,12 @@ def test_other_pin_raises_a_node(model_tb, tmp_path):
     ("narrow", "the n pin of channel i settles below the swing table"),
 ], ids=["above_vdd", "below_table"])
 def test_pins_beyond_the_model_fail(model_tb, tmp_path, swing, message):
-    # 1 mA/V takes I's p pin past vdd, and its n pin past a table of 0.2 V, long before the k3
+    # 1 mA/V takes I's p pin past vdd, and its n pin past a table of 0.1 V, long before the k3
     # compression point.
     path = CASES / swing
     if swing == "narrow":
         path = tmp_path / "narrow.txt"
-        path.write_text((CASES / "swing_linear.txt").read_text().replace(" 1.2 1 1\n", " 0.2 1 1\n"))
+        path.write_text((CASES / "swing_linear.txt").read_text().replace(" 0.6 1 1\n", " 0.1 1 1\n"))
     result = linearity(model_tb, CASES / "nominal.txt", path)
     assert result.returncode != 0
     assert message in result.stdout + result.stderr
@@ -212,14 +212,14 @@ def test_pins_beyond_the_model_fail(model_tb, tmp_path, swing, message):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("swing i 1.2 1 1\n", "swing i 1.2 x 1\n", "not a channel and three numbers: swing i 1.2 x 1"),
+    ("swing i 0.6 1 1\n", "swing i 0.6 x 1\n", "not a channel and three numbers: swing i 0.6 x 1"),
     ("swing q 0 1 1\n", "swing q 0 1 1 1\n", "not a channel and three numbers"),
     ("swing q 0 1 1\n", "swing q 0 1\n", "not a channel and three numbers"),
-    ("swing i 1.2 1 1\n", "swing i 0 1 1\n", "clamp voltage 0 of channel i does not rise"),
+    ("swing i 0.6 1 1\n", "swing i 0 1 1\n", "clamp voltage 0 of channel i does not rise"),
     ("swing q 0 1 1\n", "swing x 0 1 1\n", "names no channel i or q"),
     ("swing i 0 1 1\n", "", "the rows of channel i must start at 0 V"),
-    ("swing q 1.2 1 1\n", "swing q 1.2 1 0\n", "a current ratio is not positive"),
-    ("swing q 1.2 1 1\n", "", "gives channel q fewer than two rows"),
+    ("swing q 0.6 1 1\n", "swing q 0.6 1 0\n", "a current ratio is not positive"),
+    ("swing q 0.6 1 1\n", "", "gives channel q fewer than two rows"),
     ("rise q 0\n", "", "leaves the rise of channel q unset"),
     ("rise i 0\n", "rise i 0\nrise i 0\n", "the rise of channel i is set twice"),
     ("rise i 0\n", "gain i 0\n", "unknown entry gain"),

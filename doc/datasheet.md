@@ -97,42 +97,46 @@ where N_rf is the counted RF noise current density and N_bb the counted noise de
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| LNA noise into the switches at 1.84 GHz | 7.37 pA/rtHz | 5.62 pA/rtHz | 4.42 pA/rtHz | 8.60 pA/rtHz |
-| Transconductor noise (pair, gate resistors, bleed) into the switches at 1.84 GHz | 2.96 pA/rtHz | 3.00 pA/rtHz | 2.46 pA/rtHz | 2.93 pA/rtHz |
-| G_m, switch current per volt of EMF at 1.84 GHz | 4.97 mS | 3.33 mS | 2.83 mS | 6.39 mS |
-| RF part referred to the EMF | 1.60 nV/rtHz | 1.91 nV/rtHz | 1.78 nV/rtHz | 1.42 nV/rtHz |
-| Devices after the switches at the pins, 100 kHz | 24.3 nV/rtHz | 29.2 nV/rtHz | 21.9 nV/rtHz | 20.0 nV/rtHz |
-| Baseband part referred to the EMF | 0.46 nV/rtHz | 0.76 nV/rtHz | 0.67 nV/rtHz | 0.32 nV/rtHz |
-| G, EMF to the I pins | 31.5 dB | 28.7 dB | 27.3 dB | 32.9 dB |
-| Noise figure of the RF part alone | 4.15 dB | 5.16 dB | 4.75 dB | 3.55 dB |
-| Receiver noise figure, double sideband, estimate | 4.36 dB | 5.62 dB | 5.14 dB | 3.67 dB |
-| Old method: every device at the pins, 100 kHz | 374 nV/rtHz | 412 nV/rtHz | 342 nV/rtHz | 337 nV/rtHz |
-| Old method: noise figure | 15.2 dB | 18.7 dB | 18.5 dB | 13.1 dB |
+| LNA noise into the switches at 1.84 GHz | 7.37 pA/rtHz | 5.72 pA/rtHz | 4.38 pA/rtHz | 8.56 pA/rtHz |
+| Transconductor noise (pair, gate resistors, bleed) into the switches at 1.84 GHz | 2.97 pA/rtHz | 3.01 pA/rtHz | 2.46 pA/rtHz | 2.94 pA/rtHz |
+| G_m, switch current per volt of EMF at 1.84 GHz | 5.06 mS | 3.50 mS | 2.87 mS | 6.44 mS |
+| RF part referred to the EMF | 1.57 nV/rtHz | 1.84 nV/rtHz | 1.75 nV/rtHz | 1.41 nV/rtHz |
+| Devices after the switches at the pins, 100 kHz | 24.4 nV/rtHz | 29.2 nV/rtHz | 21.9 nV/rtHz | 20.0 nV/rtHz |
+| Baseband part referred to the EMF | 0.45 nV/rtHz | 0.72 nV/rtHz | 0.66 nV/rtHz | 0.32 nV/rtHz |
+| G, EMF to the I pins | 31.6 dB | 29.1 dB | 27.4 dB | 32.9 dB |
+| Noise figure of the RF part alone | 4.05 dB | 4.95 dB | 4.65 dB | 3.49 dB |
+| Receiver noise figure, double sideband, estimate | 4.26 dB | 5.38 dB | 5.04 dB | 3.61 dB |
+| Old method: every device at the pins, 100 kHz | 374 nV/rtHz | 411 nV/rtHz | 342 nV/rtHz | 337 nV/rtHz |
+| Old method: noise figure | 15.1 dB | 18.3 dB | 18.4 dB | 13.0 dB |
 
-The table comes from `signoff sim bench/curves.toml rx_noise --corner tt,ss_hot,ss_cold,ff_cold -j 2`, about 11 s of CPU a corner. For reference, the source's own noise is 1.27 nV/rtHz of EMF. The old method counted every device at 100 kHz with the switches frozen, plus the LNA at RF. The transconductors' gate resistors alone give about 300 nV/rtHz of its 374 nV/rtHz at tt. The left-out devices give 0.66 nV/rtHz at the pins at tt.
+The table comes from `signoff sim bench/curves.toml rx_noise --corner tt,ss_hot,ss_cold,ff_cold -j 2`, about 11 s of CPU a corner. For reference, the source's own noise is 1.27 nV/rtHz of EMF. The old method counted every device at 100 kHz with the switches frozen, plus the LNA at RF. The transconductors' gate resistors alone give about 300 nV/rtHz of its 374 nV/rtHz at tt. The left-out devices give 0.71 nV/rtHz at the pins at tt.
 
-The script fails the run unless the harness's 50 ohm source resistors, read at 1.84 GHz through the same transfer, come back as 4kT 100 ohm at the simulation temperature within 2 %. The LNA's share alone gives the LNA row's noise figure within 0.01 dB at every corner (3.76 dB at tt), because both read the same noise through the same transfer. The RF part is most of the figure, and the LNA most of that.
+The script fails the run unless the harness's 50 ohm source resistors, read at 1.84 GHz through the same transfer, come back as 4kT 100 ohm at the simulation temperature within 2 %. The LNA's share alone gives the LNA row's noise figure within 0.01 dB at every corner, because both read the same noise through the same transfer. The RF part is most of the figure, and the LNA most of that.
 
-The estimate leaves out the switches' noise while both pairs conduct during an LO edge, noise folded from the LO's odd harmonics, and LO phase noise. G assumes ideal commutation. The real LO's finite edges lower the conversion, which raises only the baseband part. On the mixer without its current bleed, G from this bench at tt was 28.8 dB, within 0.1 dB of the gain bench's conversion referred to the EMF. The same run gave 240 nV/rtHz and 14.2 dB by the old method, where the earlier estimate with the LNA row's figure gave 14.3 dB, and 4.40 dB by the new one.
+The estimate leaves out the switches' noise while both pairs conduct during an LO edge, noise folded from the LO's odd harmonics, and LO phase noise. G assumes ideal commutation. The real LO's finite edges lower the conversion, which raises only the baseband part. On the mixer without its current bleed and the LNA before its inverters went to 16 um fingers, G from this bench at tt was 28.8 dB, within 0.1 dB of the gain bench's conversion referred to the EMF, and the two methods gave 14.2 dB and 4.40 dB.
 
 ## Linearity
 
-The input 1 dB compression point comes from the model and includes the baseband swing. At zero IF an in-band tone lies below the 400 kHz pole, so the whole conversion gain appears as DC at the pins, and the pins must settle where each load carries its node's current. The linearity bench (bench/compression.sp, run by bench/linearity.py) takes the model's parameters from one transient of the whole receiver with the LO running, the extracted LNA and the pins clamped at their settled reference voltages:
+The input 1 dB compression point comes from the model and includes the baseband swing. At zero IF an in-band tone lies below the 400 kHz pole, so the whole conversion gain appears as DC at the pins, and each pin settles where its load carries its node's current. The linearity bench (bench/compression.sp, run by bench/linearity.py) takes the model's parameters from one transient of the whole receiver with the LO running, the extracted LNA and the pins clamped through 1 ohm at their settled reference voltages:
 
 - a probe at 5/4 of the carrier gives the conversion at -50 dBm and the RF path's k3 and k5 from its changes at -20 and -14 dBm,
 - a tone at the carrier at 0 deg gives the LNA gain at -50 dBm and, at -32 dBm, the rise of each node's mean current, which grows with the square of the mixer input,
-- at -32 dBm the pins are clamped 0.2 to 1.2 V apart, and the current of the node with the larger current, taken down by half of that, gives each channel's swing table.
+- at -32 dBm the node with the larger current of each channel is then clamped 0.1 to 0.8 V below its reference, and both nodes' currents give the channel's swing table.
 
-We take the pin dependence at -32 dBm and not with a small probe. A node taken 0.4 V down loses about the same fraction of its current there as at its quiescent current (12 % at tt), but near the compression point it carries about three times as much, so a table at the quiescent current would give a third of the loss. The rise of the mean current (about 75 % at -32 dBm at tt) takes both pins of a channel down with the signal. The model settles each pin on its node's current at that pin and finds where the settled output, I and Q combined for a tone at the carrier at 0 deg, falls 1 dB below its small-signal gain.
+We take the pin dependence at -32 dBm and not with a small probe, because near the compression point the node that goes down carries about 2.5 times its static current at tt and loses current in proportion to it. The other node of the channel draws more while its partner is down, because the transconductor drains that the two share then swing further. The rise of the mean current (56 % at -32 dBm at tt) takes both pins of a channel down with the signal. The bias takes about 30 ns to follow a large tone, so the -32 dBm windows wait 34 ns. The table ends where a node taken further down would draw more again, because its switch and transconductor have both left saturation there and no pin settles below.
+
+The model settles both pins of each channel on these currents and finds where the settled output, I and Q combined for a tone at the carrier at 0 deg, falls 1 dB below its small-signal gain.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Input 1 dB compression | -32.3 dBm | -32.4 dBm | -34.8 dBm | -32.2 dBm |
-| Small-signal settled gain in the model | 36.0 dB | 32.5 dB | 29.8 dB | 37.9 dB |
-| Settled output at compression, I and Q combined | 0.59 V | 0.40 V | 0.24 V | 0.73 V |
-| Lowest pin at compression | 0.47 V | 0.43 V | 0.68 V | 0.53 V |
+| Input 1 dB compression | -30.6 dBm | -30.0 dBm | -27.0 dBm | -30.5 dBm |
+| Small-signal settled gain in the model | 36.4 dB | 32.9 dB | 29.5 dB | 38.5 dB |
+| Settled output at compression, I and Q combined | 0.75 V | 0.55 V | 0.55 V | 0.94 V |
+| Lowest pin at compression | 0.38 V | 0.37 V | 0.41 V | 0.37 V |
 
-These come from `signoff sim signoff/azofrontend.toml linearity --corner tt,ss_hot,ss_cold,ff_cold -j 2`, and runs/linearity.md gives the settled gain against input power. Every corner misses the -30 dBm stretch limit at full gain, and the row is printed as it stands. At ss_cold the output swings least, and the compression comes from the RF path and from the mean current, whose rise per squared mixer input is 1.6 times that at tt. The bench does not run the settled output itself on transistors, because each level would need several microseconds of the 400 kHz pole. The model leaves out the change of phase with level and the small-current node's own curve below its reference, which takes the large-current node's.
+These come from `signoff sim signoff/azofrontend.toml linearity --corner tt,ss_hot,ss_cold,ff_cold -j 2`, which took 284 to 354 CPU-s a corner, and runs/linearity.md gives the settled gain against input power. At full gain the figure misses the -30 dBm stretch limit at tt, ss_hot and ff_cold, by 0.02 to 0.6 dB, and the row is printed as it stands. At ss_cold the gain is lowest and the RF path itself compresses first.
+
+The bench does not run the settled output itself on transistors, because each level would need several microseconds of the 400 kHz pole. The model leaves out the change of the I and Q split with level, and it gives the node with the smaller current, where that one goes down, the curve of the node with the larger current.
 
 ## Curves
 

@@ -105,3 +105,4 @@ These entries come from reading the gain as an output pin would show it, and fro
 - **The parameter run is too early for a separate step.** Its window ends 7 ns after the LO starts, and the DAC takes over at 12 ns. A step window after the probe window read negative r_o on one seed at ss_hot, because the probe's envelope and the start-up drift leave up to 1 uA between single periods. The clamps now alternate between +30 and -30 mV of differential voltage within the probe window itself, one divided period each, so the probe's beat drops out of the difference and the window's mean is still taken at zero. A 60 mV step (the DAC's own range) keeps the remaining drift to about 5 % of the response. This early r_o reads lower than the gain bench's (about 46 kohm at tt against 80 kohm, 40 against 48 kohm at ss_hot), so the model's DAC range and offsets lean to the safe side by up to 4 %.
 - **The settled range missed at ss_cold.** With the settled resistance the model's DAC range at ss_cold fell from 65.7 mV to 58.8 to 61.9 mV over the six seeds, two of them under 60 mV, while its step at ss_hot fell to 2.58 to 2.72 mV. The DAC's PTAT copy went from 0.95 to 1.01 of the leg (8.1 um), which restores the range with the step still under 3.0 mV at 85 C.
 - **The gain at ss_cold had no room for layout.** The settled extracted gain at ss_cold was 27.9 dB, and the plan asks for 29.5 dB so that the mixers and the LO path can still be drawn. r_o was not the lever. Switches of 0.4 um instead of 0.25 um raised it by 5 % at tt and cost 0.5 dB of conversion, and a bleed PMOS of 1 um instead of 0.5 um changed nothing (lo_path), because the output resistance comes from the switch pair's steering while both switches conduct. The lever is the transconductance. A PMOS bleed feeds about half of each transconductor's current into its drain node, so the pair runs near 95 uA at tt while the switches and loads keep 45 to 50 uA and their drop. The conversion from the mixer inputs rose by 3.5 dB at ss_cold, 3.2 dB at tt and 2.9 dB at ff, 1.08 V, 85 C (lo_path), for 0.2 mW. The replica went from 5.3 to 3.3 um for the higher current density, and the switch-gate shift resistor from 16 to 10 kohm: at 12 kohm the on switch kept 58 mV of margin in lo_path at ff, 1.08 V, 85 C, and at 10 kohm 95 mV, while the transconductor margin at ss_cold rose from 45 to 78 mV. In the receiver the settled gain is 31.0 dB at ss_cold and 33.2 dB at ss_hot (worse LO edge), and the on-switch margin at ff, 1.08 V, 85 C is 29 mV against 24 mV before. The bleed's mismatch reaches the output only through the commutation, as the pair's own does.
+- **The bleed widens the switch current's spread.** The switches carry the transconductor's current less the bleed, about half of it, so an error in either reaches the switch current doubled. In the parameter runs of the 12-seed calibration record each mixer's switch current over the window spans 67 to 113 uA at tt (92 uA with typical devices) and 34 to 72 uA at ss_cold (56 uA). Most of it comes from the 3.3 um replica that sets the transconductors' gate bias and from the 4 um mirror that feeds the bleed. The calibration still holds on every seed that ran, but the output common mode and the on switch's margin move with it, and at ss_cold seed 9 (34 uA on I) the parameter run stopped with 'timestep too small' during its comparator strobes. This is not fixed yet. The levers are a larger replica and mirror at the same current density, which need more bias current, or a smaller bleed share, which gives back part of the gain.
