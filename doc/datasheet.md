@@ -1,6 +1,6 @@
 # azofrontend datasheet
 
-azofrontend is an inductorless zero-IF receive front end for the LTE band 3 downlink (1805 to 1880 MHz) on IHP SG13G2. A capacitor cross-coupled common-gate LNA with a self-biased inverter stage drives I and Q Gilbert mixers, whose rppd loads and MIM capacitors set a 400 kHz baseband pole. The LO enters at twice the carrier and a CML divide-by-two makes the quadrature phases. Each channel has a 6-bit current DAC in its loads and a StrongARM comparator, and at enable a successive-approximation loop trims the baseband offset once with the LO running and the RF port quiet. The codes hold until the next enable.
+azofrontend is an inductorless zero-IF receive front end for the LTE band 3 downlink (1805 to 1880 MHz) on IHP SG13G2. A capacitor cross-coupled common-gate LNA with a self-biased inverter stage drives I and Q Gilbert mixers, whose transconductors take about half of their current from a PMOS bleed and whose rppd loads and MIM capacitors set a 400 kHz baseband pole. The LO enters at twice the carrier and a CML divide-by-two makes the quadrature phases. Each channel has a 6-bit current DAC in its loads and a StrongARM comparator, and at enable a successive-approximation loop trims the baseband offset once with the LO running and the RF port quiet. The codes hold until the next enable.
 
 Every figure below says whether it comes from the model, the schematic or the extracted LNA. A whole-receiver figure has the LNA extracted and every other block as its schematic. The rows come from `signoff run signoff/azofrontend.toml` in the CI run that the README's CPU time section names, and the other figures from the command given beside them.
 
@@ -35,25 +35,27 @@ Limits are the specification's. A row at tt only is so in the specification or i
 
 | Row | Limit | From | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| LNA noise figure at 1.84 GHz, 50 ohm a side | 4.5 dB max | extracted, .noise | 3.76 dB | 4.44 dB | 4.02 dB | 3.29 dB |
-| S11, 1805 to 1880 MHz | -10 dB max | extracted, .ac | -11.6 dB | -11.2 dB | -11.5 dB | -11.6 dB |
-| Conversion gain at zero IF, worse of LO 3.61 and 3.76 GHz | 28 dB min | extracted | 34.7 dB | 31.5 dB | 28.4 dB | 36.5 dB |
-| Supply rejection at 100 kHz, worst of 3 seeds | -30 dB max | extracted | -41.0 dB | -37.4 dB | -36.3 dB | -42.1 dB |
-| Offset after calibration, worst of 6 seeds | 8 mV max | model | 2.13 mV | 2.50 mV | 2.64 mV | 1.96 mV |
-| DAC range, least of 6 seeds | 60 mV min | model, transistor bit currents | 81.0 mV | 93.5 mV | 65.7 mV | 70.9 mV |
-| Offset after trim with the model's codes, LO running, worst of 2 seeds | 8 mV max | extracted | 2.07 mV | 2.29 mV | 2.75 mV | 1.74 mV |
-| Supply power, LO running | 12 mW max at tt | extracted | 9.71 mW | 6.53 mW | 4.23 mW | 15.4 mW |
-| Model against transistors, conversion gain at LO 3.68 GHz | 1 dB max | model and extracted | 0.09 dB | 0.07 dB | 0.08 dB | 0.11 dB |
-| Input 1 dB compression (stretch) | -30 dBm min | model | -14.3 dBm | -14.3 dBm | -17.1 dBm | -14.2 dBm |
-| I/Q gain mismatch (stretch) | 0.5 dB max | extracted | 0.034 dB | 0.018 dB | 0.062 dB | 0.055 dB |
-| Offset after calibration on transistors from enable, LO parked, 2 seeds | 8 mV max at tt | extracted | 0.62, 3.14 mV | | | |
-| Bias settling from enable or a supply ramp | 4 us max | schematic | 1.66 us | 2.19 us | 1.89 us | 1.27 us |
+| LNA noise figure at 1.84 GHz, 50 ohm a side | 4.5 dB max | extracted, .noise | 3.67 dB | 4.26 dB | 3.91 dB | 3.23 dB |
+| LNA noise figure, worst of 1805 to 1880 MHz (project row) | 4.3 dB max | extracted, .noise | 3.68 dB | 4.28 dB | 3.94 dB | 3.24 dB |
+| S11, 1805 to 1880 MHz | -10 dB max | extracted, .ac | -11.6 dB | -11.1 dB | -11.5 dB | -11.6 dB |
+| Conversion gain at zero IF, settled, worse of LO 3.61 and 3.76 GHz | 28 dB min, 29.5 dB (project row) | extracted | 37.0 dB | 33.8 dB | 31.0 dB | 39.0 dB |
+| Node output resistance r_o with the LO running, least of I and Q and of both LO edges | | extracted | 62.6 kohm | 46.6 kohm | 82.0 kohm | 80.3 kohm |
+| Supply rejection at 100 kHz, worst of 3 seeds | -30 dB max | extracted | -47.9 dB | -44.1 dB | -43.1 dB | -48.7 dB |
+| Offset after calibration, worst of 6 seeds | 8 mV max | model | 2.56 mV | 2.05 mV | 2.64 mV | 3.10 mV |
+| DAC range, least of 6 seeds, settled | 60 mV min | model, transistor bit currents | 74.7 mV | 82.0 mV | 62.6 mV | 67.0 mV |
+| Offset after trim with the model's codes, LO running, worst of 2 seeds | 8 mV max | extracted | 2.75 mV | 1.99 mV | 2.16 mV | 2.47 mV |
+| Supply power, LO running | 12 mW max at tt | extracted | 9.95 mW | 6.73 mW | 4.33 mW | 15.7 mW |
+| Model against transistors, conversion gain at LO 3.68 GHz | 1 dB max | model and extracted | 0.04 dB | 0.01 dB | 0.11 dB | 0.12 dB |
+| Input 1 dB compression with the settled swing (stretch) | -30 dBm min | model | -30.6 dBm | -30.0 dBm | -27.0 dBm | -30.5 dBm |
+| I/Q gain mismatch (stretch) | 0.5 dB max | extracted | 0.019 dB | 0.089 dB | 0.139 dB | 0.038 dB |
+| Offset after calibration on transistors from enable, LO parked, 2 seeds | 8 mV max at tt | extracted | 1.12, 1.02 mV | | | |
+| Bias settling from enable or a supply ramp | 4 us max | schematic | 1.70 us | 2.24 us | 1.95 us | 1.30 us |
 | Beta multiplier loop gain | -3 dB max | schematic | -6.0 dB | -5.8 dB | -6.1 dB | -6.2 dB |
-| Inverter stage phase margin | 45 deg min | extracted | 93.4 deg | 92.9 deg | 92.8 deg | 93.9 deg |
+| Inverter stage phase margin | 45 deg min | extracted | 94.4 deg | 94.0 deg | 93.7 deg | 94.6 deg |
 | Logic: failed checks of the self-checking bench, unknown outputs after reset | 0 | Icarus | 0, 0 | | | |
 | Logic after the stock OpenROAD flow: violations, setup and hold slack at slow and fast with a 5 % derate | 0, 0 ns, 0 ns min | routed | 0, 498.5 ns, 0.134 ns | | | |
 
-The project's own rows hold as well: the noise figure and S11 at ff, 1.08 V, 85 C with bcs passives (3.97 dB and -10.5 dB, extracted), calibration finishing at 1.32 V after a 1 V/ms supply ramp and the enable pulse, the codes held through a supply step from 1.32 V to 1.08 V, and the model's DAC step at tt (2.70 mV against 3.0 mV).
+The conversion gain is the settled voltage that the pins would show: the mixer current from the windows times each load in parallel with its channel's output resistance, which the gain bench takes from a 20 mV step of the held pins in the same run. The project's own rows hold as well: the noise figure and S11 at ff, 1.08 V, 85 C with bcs passives (3.84 dB, -10.4 dB, extracted), calibration finishing at 1.32 V after a 1 V/ms supply ramp and the enable pulse, the codes held through a supply step from 1.32 V to 1.08 V, and the model's DAC step at tt (2.52 mV against 3.0 mV).
 
 ## Calibration
 
@@ -61,18 +63,18 @@ The logic waits for bias_ok and four cycles of cal_clk, then searches I and Q in
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Offset after calibration, model, 12 seeds: mean, greatest | 1.51, 3.35 mV | 1.61, 2.50 mV | 1.41, 2.64 mV | 1.31, 2.08 mV |
-| DAC range, model, 12 seeds: least | 81.0 mV | 93.5 mV | 65.7 mV | 71.0 mV |
-| DAC step, model, typical devices | 2.70 mV | 3.11 mV | | |
-| Offset before trim, LO running, 2 seeds, worst | 6.3 mV | 7.3 mV | 7.4 mV | 5.7 mV |
+| Offset after calibration, model, 12 seeds: mean, greatest | 1.49, 2.56 mV | 1.39, 2.71 mV | missing, see below | 1.84, 3.47 mV |
+| DAC range, model, settled, 12 seeds: least | 74.7 mV | 82.0 mV | 62.6 mV (6 seeds of the CI run) | 67.0 mV |
+| DAC step, model, settled, typical devices | 2.52 mV | 2.80 mV | | |
+| Offset before trim, LO running, 2 seeds, worst | 3.9 mV | 3.1 mV | 3.4 mV | 2.4 mV |
 
-The 12-seed figures are from runs/calibration.md (`make mismatch_calibration`). The step at ss_hot is 3.11 mV in the receiver against the plan's 3.0 mV (design notes, Model, calibration and trim), and the residual holds there with room.
+The 12-seed figures are from runs/calibration.md (`make mismatch_calibration`), whose ss_cold sweep stopped on seed 9 with 'timestep too small' in the parameter run, so ss_cold gives the six seeds of the CI run. The settled step at ss_hot (2.80 mV, `signoff sim signoff/azofrontend.toml calibration --corner ss_hot --samples 0`) is under the plan's 3.0 mV, where the load alone read 3.11 mV.
 
 ## Power
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Supply power, LO running, RF quiet (gain bench) | 9.71 mW | 6.53 mW | 4.23 mW | 15.4 mW |
+| Supply power, LO running, RF quiet (gain bench) | 9.95 mW | 6.73 mW | 4.33 mW | 15.7 mW |
 | Supply current, enable low (power_down bench) | 0.16 uA | 0.37 uA | 0.001 uA | 0.08 uA |
 
 The power-down figures come from `signoff sim bench/curves.toml power_down --corner tt,ss_hot,ss_cold,ff_cold`. The comparators' SR latches are pulled into a decided state there, because the operating point can leave them balanced (design notes, Model, calibration and trim).
@@ -154,4 +156,4 @@ The first four come from `make datasheet`, which runs the curve benches of bench
 
 ## Records
 
-The corner crossings are in runs/crossings.md (`make crossings`): every limit holds at the seven crossings, and six figures miss the plan's tighter schematic targets with the drawn LNA. The mismatch records are runs/comparator_offset.md (sigma 1.08 mV at tt), runs/dac_step_range.md (range 61.2 mV at least at ss_cold on the DAC's own bench), runs/offset_lo_parked.md, runs/offset_lo_running.md (mean plus 3 sigma at most 22.6 mV, with free pins) and runs/calibration.md.
+runs/dac_step_range.md (`make mismatch_dac`), runs/calibration.md (`make mismatch_calibration`) and runs/linearity.md (`make linearity_sweep`) were made on the circuits of this datasheet. The DAC's own bench, with its own PTAT input about 10 % under the receiver's, gives a settled range of 58.7 mV at least at ss_cold over 30 seeds, while the model's range in the receiver is 62.6 mV at least over the CI run's six seeds there. The corner crossings (runs/crossings.md), the comparator offset (runs/comparator_offset.md, sigma 1.08 mV at tt) and the two offset records before trim (runs/offset_lo_parked.md, runs/offset_lo_running.md) were made before the mixers' current bleed and the LNA's 16 um inverter fingers, and were not rerun.

@@ -91,7 +91,7 @@ The model's per-seed parameters come from one parameter run of the whole receive
 - **Comparator strobes too short at ss.** With 8 ns strobes the comparator's weak tail did not finish integrating at ss_hot and ss_cold, and the bisection ended at its endpoints (for example -5.29 mV where the true offset was -2.39 mV) or one step from zero. With 24, 40 and 160 ns strobes it gave the same offsets within 1 uV at ss_hot and ss_cold, so the run strobes every 60 ns, 24 ns high.
 - **CPU time of the parameter run.** A 5 ps largest step over the whole run would need 116,000 steps. The window's steps are set by the LO edges anyway: 50 ps and 100 ps gave the same offsets as 2 ps and 5 ps within 10 uV. A largest step of 10 ns let ngspice reject points that the co-simulated driver had already passed (time reversal in the Icarus shim), so the run uses 1 ns. Six strobes from a first step of 3 mV leave 94 uV of resolution over plus and minus 5.9 mV. These runs use a relative tolerance of 3e-4 instead of 1e-4, which moved the node currents by 0.08 % and the offsets by 0.07 mV at tt and took 28 % fewer steps. Starting the window at 12 ns instead of 5 ns moved the mixer currents' offset by 0.16 mV at tt.
 - **Self-mixing.** The leakage phasor at the mixer inputs is about 0.1 to 0.2 mV, and its self-mixing is -0.4 to +0.4 mV of output offset. The conversion that it needs comes from the probe tone's beat in the same window, at an IF of a quarter of the carrier.
-- **The RF path expands before it compresses.** The mixer's transconductor pair is pseudo-differential in weak inversion, so its differential current grows faster than the drive. From the currents, the gain rises by 1.7 dB at -30 dBm and 3.5 dB near -24 dBm, and falls 1 dB below its small-signal value only near -15 dBm at tt. A third-order term alone cannot turn over, so the model has a fifth-order term too, fitted to the changes at -20 and -14 dBm. The fit sits between the two levels and is rough elsewhere, and the figure takes the probe's own LNA gain at 2.3 GHz, because the fit is on that scale. These figures come from currents averaged over the window, so they leave out the baseband swing: at zero IF the 35 dB of gain would take the outputs past their headroom near -38 dBm.
+- **The RF path expands before it compresses.** The mixer's transconductor pair is pseudo-differential in weak inversion, so its differential current grows faster than the drive. From the currents, the gain rises by 1.7 dB at -30 dBm and 3.5 dB near -24 dBm, and falls 1 dB below its small-signal value only near -15 dBm at tt. A third-order term alone cannot turn over, so the model has a fifth-order term too, fitted to the changes at -20 and -14 dBm. The fit sits between the two levels and is rough elsewhere, and the figure takes the probe's own LNA gain at 2.3 GHz, because the fit is on that scale. Those figures came from currents averaged over the window and left out the baseband swing, so the compression row now takes it in (next entry).
 - **The DAC's step at ss_hot is 3.1 mV in the receiver.** The model's step follows the bit currents of the parameter run: 0.222 uA a unit at ss_hot with 7.0 kohm loads, which is a 3.11 mV step and a 95 mV range. The DAC's own bench gives 2.81 mV and 87 mV there, because its PTAT input is 10 % lower than the receiver's. The plan asks for 3.0 mV at 85 C so that the half step stays within 1.5 mV. The residual row holds with room (2.5 mV at most at ss_hot), and the dac_step row is held at tt only, where it is 2.70 mV.
 - **Balanced comparator latches at the operating point.** With enable low at ff_cold, the operating point put each comparator's SR latch in its balanced state, where its two NAND gates draw 33 uA each, and the receiver read 134 uA powered down. A noiseless transient keeps that state until the first strobe. The power_down bench pulls each latch into a decided state through 1 Mohm and subtracts that current, and reads 0.08 to 0.37 uA. The LO-running benches do not strobe the comparators either, so their supply power can include up to 0.18 mW of balanced latches at a corner where the operating point takes that state.
 
@@ -106,3 +106,4 @@ These entries come from reading the gain as an output pin would show it, and fro
 - **The settled range missed at ss_cold.** With the settled resistance the model's DAC range at ss_cold fell from 65.7 mV to 58.8 to 61.9 mV over the six seeds, two of them under 60 mV, while its step at ss_hot fell to 2.58 to 2.72 mV. The DAC's PTAT copy went from 0.95 to 1.01 of the leg (8.1 um), which restores the range with the step still under 3.0 mV at 85 C.
 - **The gain at ss_cold had no room for layout.** The settled extracted gain at ss_cold was 27.9 dB, and the plan asks for 29.5 dB so that the mixers and the LO path can still be drawn. r_o was not the lever. Switches of 0.4 um instead of 0.25 um raised it by 5 % at tt and cost 0.5 dB of conversion, and a bleed PMOS of 1 um instead of 0.5 um changed nothing (lo_path), because the output resistance comes from the switch pair's steering while both switches conduct. The lever is the transconductance. A PMOS bleed feeds about half of each transconductor's current into its drain node, so the pair runs near 95 uA at tt while the switches and loads keep 45 to 50 uA and their drop. The conversion from the mixer inputs rose by 3.5 dB at ss_cold, 3.2 dB at tt and 2.9 dB at ff, 1.08 V, 85 C (lo_path), for 0.2 mW. The replica went from 5.3 to 3.3 um for the higher current density, and the switch-gate shift resistor from 16 to 10 kohm: at 12 kohm the on switch kept 58 mV of margin in lo_path at ff, 1.08 V, 85 C, and at 10 kohm 95 mV, while the transconductor margin at ss_cold rose from 45 to 78 mV. In the receiver the settled gain is 31.0 dB at ss_cold and 33.2 dB at ss_hot (worse LO edge), and the on-switch margin at ff, 1.08 V, 85 C is 29 mV against 24 mV before. The bleed's mismatch reaches the output only through the commutation, as the pair's own does.
 - **The bleed widens the switch current's spread.** The switches carry the transconductor's current less the bleed, about half of it, so an error in either reaches the switch current doubled. In the parameter runs of the 12-seed calibration record each mixer's switch current over the window spans 67 to 113 uA at tt (92 uA with typical devices) and 34 to 72 uA at ss_cold (56 uA). Most of it comes from the 3.3 um replica that sets the transconductors' gate bias and from the 4 um mirror that feeds the bleed. The calibration still holds on every seed that ran, but the output common mode and the on switch's margin move with it, and at ss_cold seed 9 (34 uA on I) the parameter run stopped with 'timestep too small' during its comparator strobes. This is not fixed yet. The levers are a larger replica and mirror at the same current density, which need more bias current, or a smaller bleed share, which gives back part of the gain.
+- **The compression point left out the swing, and a small-probe table showed none.** At zero IF an in-band tone sits below the 400 kHz pole, so the whole gain appears at the pins. Windows with the pins clamped up to 0.6 V apart and a -50 dBm probe moved the node currents only linearly (r_o of 65 to 80 kohm) and the conversion by under 1 %, so a model on that table stayed linear. A scratch copy with small output plates, whose pins settle in nanoseconds, showed what sets the point: each node's mean current rises with level (75 % at -32 dBm), and a node taken down loses current in proportion to what it carries, 2.5 to 3 times its static current near compression. The linearity bench therefore takes its table with a -32 dBm tone at the carrier, clamping the node with the larger current 0.1 to 0.8 V down, and waits 34 ns after the level step, because the bias follows a large tone over about 30 ns (an earlier window overstated the rise by a third at tt). The model settles both pins of each channel on that table. The figure is -30.6, -30.0, -27.0 and -30.5 dBm at tt, ss_hot, ss_cold and ff_cold, and the scratch copy at tt compressed at -31.5 dBm, so the model is about 0.9 dB optimistic there. The bench costs about 5 CPU-minutes a run against 45 s before.
