@@ -21,7 +21,12 @@ CASE_KELVIN = 290.0
 CASE_C = CASE_KELVIN - 273.15
 
 
-def run(folder=CASE, temp_c=CASE_C):
+# The case's noise tables keep ngspice's raw layout under names of their own, and are laid out
+# as a run folder under the names that the deck writes.
+RUN_NAMES = {"run.log": "run.log", "noise_rf.txt": "rx_noise_rf.raw", "noise_bb.txt": "rx_noise_bb.raw"}
+
+
+def run(folder, temp_c=CASE_C):
     with open(folder / "run.log") as handle:
         figures = read_figures(handle)
     rf, _ = rx_noise.device_noise(folder / "rx_noise_rf.raw", rx_noise.RF_HZ)
@@ -31,8 +36,8 @@ def run(folder=CASE, temp_c=CASE_C):
 
 @pytest.fixture
 def copy(tmp_path):
-    for name in ("run.log", "rx_noise_rf.raw", "rx_noise_bb.raw"):
-        shutil.copy(CASE / name, tmp_path / name)
+    for name, run_name in RUN_NAMES.items():
+        shutil.copy(CASE / name, tmp_path / run_name)
     return tmp_path
 
 
@@ -56,8 +61,8 @@ def replace(path, old, new):
 
 
 # KNOWN ANSWER
-def test_known_answer():
-    result = run()
+def test_known_answer(copy):
+    result = run(copy)
     assert result["nf_db"] == pytest.approx(10 * math.log10(3), abs=1e-6)
     assert result["nf_rf_db"] == pytest.approx(10 * math.log10(2), abs=1e-6)
     assert result["gain_db"] == pytest.approx(20 * math.log10(96 / math.pi), abs=1e-9)
@@ -71,8 +76,8 @@ def test_known_answer():
     assert result["nf_frozen_db"] == pytest.approx(10 * math.log10(1 + 0.6 + 29.510002), abs=1e-6)
 
 
-def test_script_prints_figures():
-    done = subprocess.run([sys.executable, str(ROOT / "bench" / "rx_noise.py"), "--dir", str(CASE), "--temp", str(CASE_C)],
+def test_script_prints_figures(copy):
+    done = subprocess.run([sys.executable, str(ROOT / "bench" / "rx_noise.py"), "--dir", str(copy), "--temp", str(CASE_C)],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     figures = read_figures(done.stdout.splitlines())
@@ -80,11 +85,14 @@ def test_script_prints_figures():
 
 
 # WHAT EACH PART COUNTS
-def test_gate_resistor_left_out_at_baseband(copy):
+def test_gate_resistor_left_out_at_baseband(copy, tmp_path_factory):
     scale(copy / "rx_noise_bb.raw", "onoise_n.xdut.xmix_i.xrgp.nr1", 10)
     result = run(copy)
     assert result["nf_db"] == pytest.approx(10 * math.log10(3), abs=1e-6)
-    assert result["frozen_noise_nv"] > 2 * run()["frozen_noise_nv"]
+    plain = tmp_path_factory.mktemp("plain")
+    for name, run_name in RUN_NAMES.items():
+        shutil.copy(CASE / name, plain / run_name)
+    assert result["frozen_noise_nv"] > 2 * run(plain)["frozen_noise_nv"]
 
 
 def test_switch_counted_at_baseband(copy):
@@ -136,7 +144,7 @@ def test_generators_are_not_devices():
 # INPUTS THAT MUST FAIL
 def test_swapped_plots_fail():
     with pytest.raises(MeasureError, match="frequency"):
-        rx_noise.device_noise(CASE / "rx_noise_bb.raw", rx_noise.RF_HZ)
+        rx_noise.device_noise(CASE / "noise_bb.txt", rx_noise.RF_HZ)
 
 
 def test_total_that_devices_miss_fails(copy):
@@ -194,9 +202,9 @@ def test_switches_not_frozen_fail(copy):
         run(copy)
 
 
-def test_source_at_another_temperature_fails():
+def test_source_at_another_temperature_fails(copy):
     with pytest.raises(MeasureError, match="source"):
-        run(temp_c=85.0)
+        run(copy, temp_c=85.0)
 
 
 def test_script_fails_without_plot_or_temperature(copy):
