@@ -161,6 +161,12 @@ $(BUILD)/layout/lna.gds: layout/lna.py
 	@if [ -s $(BUILD)/layout/lna.log ]; then cat $(BUILD)/layout/lna.log; rm -f $@; exit 1; fi
 	@test -s $@ || { echo "layout/lna.py wrote no $@"; exit 1; }
 
+# Every part of N+Activ within 20 um of a substrate tie (LU.b), which the kit's deck checks
+# only for each transistor's active as a whole (layout/tie_reach.py says how).
+.PHONY: tie-reach
+tie-reach: $(BUILD)/layout/lna.gds
+	$(PYTHON_EXE) layout/tie_reach.py $< --cell lna
+
 layout-plot: $(BUILD)/layout/lna.gds
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/lna_layout.png -rd width=900
 

@@ -183,11 +183,12 @@ def row(kind, finger, length, count, sides, columns, y0, flip, track, bus, nets,
         link(xs[0] if left_half else xs[-1], y(-1.0), net["source"])
 
     if tie is None:
-        return
+        return []
     dummy = pcell(kind, w=um(2 * finger), l=um(length), ng="2")
     dummy_width = extent(dummy, "Activ").bbox().width() * layout.dbu
     dummy_strips, dummy_poly = centres(extent(dummy, "Metal1")), centres(extent(dummy, "GatPoly"))
     tie_y, tie_layer = tie
+    outer_strips = []
     for x0 in (columns[0] - width / 2 - COLUMN_GAP - dummy_width, columns[-1] + width / 2 + COLUMN_GAP):
         place(dummy, x0, y0, mirror=flip)
         xs = [x0 + strip for strip in dummy_strips]
@@ -197,10 +198,12 @@ def row(kind, finger, length, count, sides, columns, y0, flip, track, bus, nets,
             vertical("Metal1", x, y(0), y(-0.34), 0.16)
         horizontal("Metal1", y(-0.34), xs[0] - 0.08, xs[2] + 0.08)
         outer = xs[0] if x0 < 0 else xs[2]
+        outer_strips.append(outer)
         vertical("Metal1", outer, y(-0.34), tie_y, 0.16)
         if tie_layer != "Metal1":
             via(outer, tie_y, "Metal1", tie_layer)
             tap(tie_y, outer, layer=tie_layer)
+    return outer_strips
 
 
 def channel(low_sides, high_sides, columns, width, low, high, exits):
@@ -411,9 +414,16 @@ tie_strip("ptap1", -row_half, row_half, y_ptap_high)
 # INVERTERS AND FOOTER
 row("pmos", p_finger, p_length, p_count, LOWER, columns, y_pmos, False, y_out_low, pmos_bus,
     lambda side: dict(gate=f"inv_{side}", source="vdd"), tie=(pmos_bus["vdd"][0], "Metal3"))
-row("nmos", n_finger, n_length, n_count, UPPER, columns, y_nmos, True, y_out_high, nmos_bus,
-    lambda side: dict(gate=f"inv_{side}", source="foot"), tie=(y_ptap_top + 0.5, "Metal1"))
+nmos_dummies = row("nmos", n_finger, n_length, n_count, UPPER, columns, y_nmos, True, y_out_high, nmos_bus,
+                   lambda side: dict(gate=f"inv_{side}", source="foot"), tie=(y_ptap_top + 0.5, "Metal1"))
 channel(LOWER, UPPER, columns, column, y_out_low, y_out_high, (-x_rf, x_rf))
+# Substrate tie along the middle of the channel: without it the lower half of the 16 um NMOS
+# fingers lies over 20 um from the ties above the footer and below the well (LU.b, each part).
+# The outer strips of the NMOS dummies join it to the footer's tie strip.
+y_ptap_channel = (y_out_low + y_out_high) / 2 - 0.5
+tie_strip("ptap1", -row_half, row_half, y_ptap_channel)
+for x in nmos_dummies:
+    vertical("Metal1", x, y_ptap_channel + 0.5, y_nmos - n_finger, 0.16)
 row("nmos", foot_finger, foot_length, foot_count, ["f", "f"], foot_columns, y_footer, True, y_foot, foot_bus,
     lambda side: dict(gate="en", source="vss"))
 # The footer's drains reach the NMOS source bus past the row ends, so each link crosses one input bus.

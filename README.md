@@ -67,7 +67,7 @@ Not yet settled: the current bleed doubles the spread of the switch current with
 
 ## The drawn LNA
 
-The LNA core is 313.8 by 147.4 um (46,254 um2), most of it MIM. The common-gate pair and the two inverters are interdigitated checkerboards with dummies at the row ends, the plates are mirror-symmetric about the centre line, the two sides' load and bias resistors sit side by side at the centre, and the feedback resistors lie mirrored under the coupling plates. `signoff run signoff/lna.toml` runs the kit's KLayout DRC (no errors), Magic and netgen LVS (a match) and a capacitance extraction (713 fF of wiring), and holds the noise row on the LNA alone with its real loads: 3.67, 4.26, 3.91 and 3.23 dB at tt, ss_hot, ss_cold and ff_cold, from the same CI run. Two planted faults are caught there: the cross-coupling capacitors taken to their own side in schematic and drawing (the noise row, 19.9 dB), and a neutralising plate wired to its own side's source (LVS).
+The LNA core is 313.8 by 147.4 um (46,254 um2), most of it MIM. The common-gate pair and the two inverters are interdigitated checkerboards with dummies at the row ends, the plates are mirror-symmetric about the centre line, the two sides' load and bias resistors sit side by side at the centre, and the feedback resistors lie mirrored under the coupling plates. Substrate tie strips run below and above the common-gate pair, along the middle of the inverter channel, above the footer and across the bias column, so that every part of N+Activ lies within 20 um of a tie (SG13G2 layout rules, 7.2 Latch-up, rule LU.b). The kit's KLayout deck, which signoff runs, checks LU.b for each transistor's active as a whole, and it passes a long finger whose near end sits by a tie, so `make tie-reach` (layout/tie_reach.py, run in CI) checks every part, and finds none beyond 20 um. `signoff run signoff/lna.toml` runs the kit's KLayout DRC (no errors), Magic and netgen LVS (a match) and a capacitance extraction (713 fF of wiring), and holds the noise row on the LNA alone with its real loads: 3.67, 4.26, 3.91 and 3.23 dB at tt, ss_hot, ss_cold and ff_cold, from the same CI run. Three planted faults are caught there: the cross-coupling capacitors taken to their own side in schematic and drawing (the noise row, 19.9 dB), a neutralising plate wired to its own side's source (LVS), and the inverter channel's tie strip left out (the tie reach check, which then lists six parts of the inverter NMOS fingers beyond 20 um).
 
 ![LNA layout](doc/lna_layout.png)
 
@@ -103,6 +103,7 @@ The project needs these tools: ngspice 45 with d_cosim and Icarus support, Icaru
 | `make startup` | the main job: the whole receiver from enable at the typical corner, two mismatch seeds, printing the offsets before and after trim, the codes and the time of cal_done |
 | `make test` | the tests of the measurement code, the loop arithmetic and the records |
 | `make layout` | draws the LNA into build/layout/lna.gds; `make layout-plot` redraws doc/lna_layout.png |
+| `make tie-reach` | lists each part of N+Activ in the drawn LNA that lies beyond 20 um of a substrate tie (rule LU.b, part by part), and fails if there is one |
 | `make sim BENCH=gain CORNER=ss_hot` | one bench at one corner |
 | `make sim BENCH=dac` (also comparator, lo_path) | a block bench: DAC range and step, comparator decisions at 0.5 mV, LO path phase, swing and switch margins; these hold no row of their own |
 | `make signoff` | `signoff run` on the receiver's configuration |
@@ -111,7 +112,7 @@ The project needs these tools: ngspice 45 with d_cosim and Icarus support, Icaru
 | `make mismatch_calibration` | the calibration bench over 12 seeds at each corner, into runs/calibration.md |
 | `make linearity_sweep` | the linearity bench at each corner and the model's gain against input power, into runs/linearity.md |
 | `make datasheet` | the curve benches of bench/curves.toml at the four corners and the datasheet's plots in doc/; it installs matplotlib into a venv under build/ |
-| `bash .ci/run` | what CI runs: build, layout, tests, signoff on every configuration, then the pending list and the CPU time; it fails on SIGNOFF FAIL or ERROR |
+| `bash .ci/run` | what CI runs: build, layout, the tie reach check, tests, signoff on every configuration, then the pending list and the CPU time; it fails on SIGNOFF FAIL or ERROR |
 
 ## Records
 
