@@ -22,7 +22,7 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-Every row below comes from `signoff run signoff/azofrontend.toml` inside one `bash .ci/run` on a clean clone of commit 13e66c9, whose circuits, benches and layout this commit keeps, unless its netlist says schematic. There the LNA is its extracted layout and every other block its schematic, and every figure of a whole-receiver bench contains the extracted LNA. A model row takes its parameters from transistor runs of the whole receiver at the same corner and seed. The schematic rows come from `signoff sim signoff/azofrontend.toml lna_noise lna_match --corner tt,ss_hot,ss_cold,ff_cold --schematic`, where the LNA schematic carries no wire loads. Every row of the specification is met, both configurations end SIGNOFF PASS, and signoff/pending holds only band 5 and the gain steps, which are not built yet.
+Every row below comes from `signoff run signoff/azofrontend.toml` inside one `bash .ci/run` on a clean clone of commit f31b241, whose circuits, benches and layout this commit keeps, unless its netlist says schematic. There the LNA is its extracted layout and every other block its schematic, and every figure of a whole-receiver bench contains the extracted LNA. A model row takes its parameters from transistor runs of the whole receiver at the same corner and seed. The schematic rows come from `signoff sim signoff/azofrontend.toml lna_noise lna_match --corner tt,ss_hot,ss_cold,ff_cold --schematic`, where the LNA schematic carries no wire loads. Every row of the specification is met, both configurations end SIGNOFF PASS, and signoff/pending holds band 5 and the gain steps, which are not built yet, and the CI run's CPU time (below).
 
 | Row | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
@@ -32,18 +32,18 @@ Every row below comes from `signoff run signoff/azofrontend.toml` inside one `ba
 | S11, 1805 to 1880 MHz | -10 dB max | schematic | -13.6 dB | -13.0 dB | -13.5 dB | -13.3 dB | lna_match |
 | | | extracted | -11.6 dB | -11.1 dB | -11.5 dB | -11.6 dB | |
 | Conversion gain, settled, worse of the LO at 3.61 and 3.76 GHz | 28 dB min, 29.5 dB (project row) | extracted | 37.0 dB | 33.8 dB | 31.0 dB | 39.0 dB | gain |
-| Node output resistance r_o, least of I and Q at both LO edges | | extracted | 62.6 kohm | 46.6 kohm | 82.0 kohm | 80.3 kohm | gain |
+| Node output resistance r_o, least of I and Q at both LO edges | | extracted | 62.5 kohm | 46.6 kohm | 82.0 kohm | 80.3 kohm | gain |
 | I/Q gain mismatch (stretch) | 0.5 dB max | extracted | 0.019 dB | 0.089 dB | 0.139 dB | 0.038 dB | gain |
 | Baseband pole, switches steered | 280 to 520 kHz | extracted | 393 kHz | 327 kHz | 327 kHz | 482 kHz | gain |
 | Supply power, LO running | 12 mW max at tt | extracted | 9.95 mW | 6.73 mW | 4.33 mW | 15.7 mW | gain |
-| Supply rejection at 100 kHz, worst of 3 seeds | -30 dB max | extracted | -47.9 dB | -44.1 dB | -43.1 dB | -48.7 dB | psrr |
+| Supply rejection at 100 kHz, worst of 3 seeds | -30 dB max | extracted | -47.9 dB | -44.1 dB | -43.2 dB | -48.7 dB | psrr |
 | Offset after trim, startup, LO parked, 2 seeds | 8 mV max | extracted | 1.12, 1.02 mV | | | | startup |
 | Offset before trim, startup, LO parked, 2 seeds | | extracted | 10.5, 5.66 mV | | | | startup |
-| Offset after calibration, worst of 6 seeds | 8 mV max | model | 2.56 mV | 2.05 mV | 2.64 mV | 3.10 mV | calibration |
+| Offset after calibration, worst of 6 seeds | 8 mV max | model | 2.56 mV | 2.06 mV | 2.59 mV | 3.10 mV | calibration |
 | DAC range, least of 6 seeds, settled | 60 mV min | model | 74.7 mV | 82.0 mV | 62.6 mV | 67.0 mV | calibration |
 | Offset after trim with the model's codes, LO running, worse of 2 seeds | 8 mV max | extracted | 2.75 mV | 1.99 mV | 2.16 mV | 2.47 mV | trim |
 | Model against transistors, conversion gain at LO 3.68 GHz | 1 dB max | model, extracted | 0.04 dB | 0.01 dB | 0.11 dB | 0.12 dB | model_gain |
-| Input 1 dB compression with the settled swing (stretch) | -30 dBm min | model | -30.6 dBm | -30.0 dBm | -27.0 dBm | -30.5 dBm | linearity |
+| Input 1 dB compression with the settled swing (stretch) | -30 dBm min | model | -30.6 dBm | -30.3 dBm | -27.1 dBm | -30.3 dBm | linearity |
 | Model's DAC step, typical devices | 3 mV max at tt | model | 2.52 mV | | | | calibration |
 | Bias settling from enable or a supply ramp | 4 us max | schematic | 1.70 us | 2.24 us | 1.95 us | 1.30 us | bias_start |
 | Beta multiplier loop gain | -3 dB max | schematic | -6.0 dB | -5.8 dB | -6.1 dB | -6.2 dB | loops |
@@ -67,7 +67,7 @@ Not yet settled: the current bleed doubles the spread of the switch current with
 
 ## The drawn LNA
 
-The LNA core is 313.8 by 147.4 um (46,254 um2), most of it MIM. The common-gate pair and the two inverters are interdigitated checkerboards with dummies at the row ends, the plates are mirror-symmetric about the centre line, the two sides' load and bias resistors sit side by side at the centre, and the feedback resistors lie mirrored under the coupling plates. Substrate tie strips run below and above the common-gate pair, along the middle of the inverter channel, above the footer and across the bias column, so that every part of N+Activ lies within 20 um of a tie (SG13G2 layout rules, 7.2 Latch-up, rule LU.b). The kit's KLayout deck, which signoff runs, checks LU.b for each transistor's active as a whole, and it passes a long finger whose near end sits by a tie, so `make tie-reach` (layout/tie_reach.py, run in CI) checks every part, and finds none beyond 20 um. `signoff run signoff/lna.toml` runs the kit's KLayout DRC (no errors), Magic and netgen LVS (a match) and a capacitance extraction (713 fF of wiring), and holds the noise row on the LNA alone with its real loads: 3.67, 4.26, 3.91 and 3.23 dB at tt, ss_hot, ss_cold and ff_cold, from the same CI run. Three planted faults are caught there: the cross-coupling capacitors taken to their own side in schematic and drawing (the noise row, 19.9 dB), a neutralising plate wired to its own side's source (LVS), and the inverter channel's tie strip left out (the tie reach check, which then lists six parts of the inverter NMOS fingers beyond 20 um).
+The LNA core is 313.8 by 147.4 um (46,254 um2), most of it MIM. The common-gate pair and the two inverters are interdigitated checkerboards with dummies at the row ends, the plates are mirror-symmetric about the centre line, the two sides' load and bias resistors sit side by side at the centre, and the feedback resistors lie mirrored under the coupling plates. Substrate tie strips run below and above the common-gate pair, along the middle of the inverter channel, above the footer and across the bias column, so that every part of N+Activ lies within 20 um of a tie (SG13G2 layout rules, 7.2 Latch-up, rule LU.b). The kit's KLayout deck, which signoff runs, checks LU.b for each transistor's active as a whole, and it passes a long finger whose near end sits by a tie, so `make tie-reach` (layout/tie_reach.py, run in CI) checks every part, and finds none beyond 20 um. `signoff run signoff/lna.toml` runs the kit's KLayout DRC (no errors), Magic and netgen LVS (a match) and a capacitance extraction (714 fF of wiring), and holds the noise row on the LNA alone with its real loads: 3.67, 4.26, 3.91 and 3.23 dB at tt, ss_hot, ss_cold and ff_cold, from the same CI run. Three planted faults are caught there: the cross-coupling capacitors taken to their own side in schematic and drawing (the noise row, 19.9 dB), a neutralising plate wired to its own side's source (LVS), and the inverter channel's tie strip left out (the tie reach check, which then lists six parts of the inverter NMOS fingers beyond 20 um).
 
 ![LNA layout](doc/lna_layout.png)
 
@@ -116,7 +116,7 @@ The project needs these tools: ngspice 45 with d_cosim and Icarus support, Icaru
 
 ## Records
 
-These are outside CI. Each file in runs/ names the command that made it. runs/dac_step_range.md, runs/calibration.md and runs/linearity.md were made on the circuits of this commit. The crossings, the comparator record and the two offset records were made before the current bleed and the LNA's 16 um inverter fingers, and were not rerun.
+These are outside CI. Each file in runs/ names the command that made it. runs/dac_step_range.md and runs/linearity.md were made on the circuits of this commit (the DAC record's bench holds no LNA). runs/calibration.md was made before the inverter channel's substrate tie was added to the drawn LNA (0.9 fF more wiring), and was not rerun. The crossings, the comparator record and the two offset records were made before the current bleed and the LNA's 16 um inverter fingers, and were not rerun.
 
 | Record | Command | What it shows |
 |---|---|---|
@@ -126,18 +126,18 @@ These are outside CI. Each file in runs/ names the command that made it. runs/da
 | runs/offset_lo_parked.md | `make mismatch_offset_parked` | offset before trim with the LO parked over 30 seeds: sigma 12.4 mV at tt and 11.6 mV at ss_hot, 39.5 mV for the mean plus 3 sigma |
 | runs/offset_lo_running.md | `make mismatch_offset_running` | offset before trim with the LO running over 30 seeds at each of the four corners: the mean sits 4.8 to 10.0 mV below zero (the LO itself adds it), the sigma is 2.9 to 4.0 mV, and the mean plus 3 sigma is at most 22.6 mV (Q at ss_hot), 38 % of the 60 mV range; the least DAC range over its seeds is 61.2 mV at ss_cold, where this spread is 19.0 mV. Its pins are free and start at the parked offset, which moves each figure by 4 to 10 % of that offset |
 | runs/calibration.md | `make mismatch_calibration` | the model's calibration over 12 seeds, settled: the residual after trim is at most 3.47 mV (ff_cold) and 1.4 to 1.8 mV on average, the DAC range at least 67.0 mV (ff_cold), and cal_done comes 41 us after enable at every seed; its ss_cold sweep stopped on seed 9 with 'timestep too small' and is missing |
-| runs/linearity.md | `make linearity_sweep` | the linearity bench at each corner and the model's settled gain against input power: the 1 dB compression point with the swing is -30.6 dBm at tt and -27.0 dBm at ss_cold |
+| runs/linearity.md | `make linearity_sweep` | the linearity bench at each corner and the model's settled gain against input power: the 1 dB compression point with the swing is -30.6 dBm at tt and -27.1 dBm at ss_cold |
 
 ## CPU time
 
-The whole CI run (`bash .ci/run` on a clean clone of commit 13e66c9, with ../shared beside it, an empty HOME and CI=true) passed and took 195.3 CPU-minutes (user plus sys), 28.8 minutes on 8 cores. That is over the 150 CPU-minutes that the project allows. A 2-core machine would need about 98 minutes, inside CI's two hours but with less room than planned. The run of 4987b5e took 119.6 CPU-minutes. The command benches below print their own CPU time, from that run.
+The whole CI run (`bash .ci/run` on a clean clone of commit f31b241, with ../shared beside it, an empty HOME and CI=true) passed and took 138.1 CPU-minutes (user plus sys), 20.7 minutes on 8 cores, inside the 150 CPU-minutes that the project allows. The run of 13e66c9, with the same benches, took 195.3 CPU-minutes (28.8 minutes on 8 cores) in an earlier session, and each command bench below took about 1.5 times as long a run there. The benches are the same, so the difference comes from the machine that each run had, its speed or its load, which was not measured. The budget therefore stays open in signoff/pending until the benches fit it at the earlier pace too. A 2-core machine would need about 70 minutes at this run's pace and about 98 at the earlier one's, inside CI's two hours. The run of 4987b5e took 119.6 CPU-minutes. The command benches print their own CPU time.
 
-| Bench | Runs in signoff | CPU per run | Before this work |
+| Bench | Runs in signoff | CPU per run, f31b241 | CPU per run, 13e66c9 |
 |---|---|---|---|
-| calibration (parameter run and the model) | 25 (4 corners, 6 seeds, and tt for the DAC step) | 104 s | 77 s |
-| trim (parameter run, the model, held run) | 8 (4 corners, 2 seeds) | 150 s | 98 s |
-| model_gain (LNA and LO-path benches, receiver gain at 3.68 GHz) | 4 | 292 s | 133 s |
-| linearity (probe levels, clamped windows at -32 dBm, the model) | 4 | 385 s | 45 s |
-| loops | 4 | 5 s | 5 s |
+| calibration (parameter run and the model) | 25 (4 corners, 6 seeds, and tt for the DAC step) | 72 s | 104 s |
+| trim (parameter run, the model, held run) | 8 (4 corners, 2 seeds) | 100 s | 150 s |
+| model_gain (LNA and LO-path benches, receiver gain at 3.68 GHz) | 4 | 194 s | 292 s |
+| linearity (probe levels, clamped windows at -32 dBm, the model) | 4 | 258 s | 385 s |
+| loops | 4 | 2.5 s | 5 s |
 
-The deck benches (gain, psrr, startup, power_up, bias_start, lna_noise, lna_match) make up the rest, about 100 CPU-minutes. The growth comes from the linearity bench's 34 ns wait for the bias to follow a large tone and its eight clamped windows (23 CPU-minutes more), from the pin steps in the gain, LO-path, parameter and held runs, and from the current bleed, which slows every LO-running run. The levers are fewer clamped windows or a shorter wait in linearity, and the receiver gain run inside model_gain at one LO edge without its pin step, which the plan allows. They were not tried in this run. Outside CI, `make mismatch_calibration` took 73 CPU-minutes for its three corners that finished and `make mismatch_dac` 14 CPU-minutes (their records give each sweep's time). `make datasheet` was run once on the final circuits, and its time was not measured.
+The command benches took 73.4 CPU-minutes of the run of f31b241, and the rest, about 65 CPU-minutes, went to the deck benches (gain, psrr, startup, power_up, bias_start, lna_noise, lna_match), the tests, the flow and the planted faults. The growth since 4987b5e comes from the linearity bench's 34 ns wait for the bias to follow a large tone and its eight clamped windows, from the pin steps in the gain, LO-path, parameter and held runs, and from the current bleed, which slows every LO-running run. The levers are fewer clamped windows or a shorter wait in linearity, and the receiver gain run inside model_gain at one LO edge without its pin step, which the plan allows. They have not been tried. Outside CI, `make mismatch_calibration` took 73 CPU-minutes for its three corners that finished and `make mismatch_dac` 14 CPU-minutes (their records give each sweep's time). `make datasheet` was run once, before the inverter channel's substrate tie was added, and its time was not measured.

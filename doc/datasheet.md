@@ -39,14 +39,14 @@ Limits are the specification's. A row at tt only is so in the specification or i
 | LNA noise figure, worst of 1805 to 1880 MHz (project row) | 4.3 dB max | extracted, .noise | 3.68 dB | 4.28 dB | 3.94 dB | 3.24 dB |
 | S11, 1805 to 1880 MHz | -10 dB max | extracted, .ac | -11.6 dB | -11.1 dB | -11.5 dB | -11.6 dB |
 | Conversion gain at zero IF, settled, worse of LO 3.61 and 3.76 GHz | 28 dB min, 29.5 dB (project row) | extracted | 37.0 dB | 33.8 dB | 31.0 dB | 39.0 dB |
-| Node output resistance r_o with the LO running, least of I and Q and of both LO edges | | extracted | 62.6 kohm | 46.6 kohm | 82.0 kohm | 80.3 kohm |
-| Supply rejection at 100 kHz, worst of 3 seeds | -30 dB max | extracted | -47.9 dB | -44.1 dB | -43.1 dB | -48.7 dB |
-| Offset after calibration, worst of 6 seeds | 8 mV max | model | 2.56 mV | 2.05 mV | 2.64 mV | 3.10 mV |
+| Node output resistance r_o with the LO running, least of I and Q and of both LO edges | | extracted | 62.5 kohm | 46.6 kohm | 82.0 kohm | 80.3 kohm |
+| Supply rejection at 100 kHz, worst of 3 seeds | -30 dB max | extracted | -47.9 dB | -44.1 dB | -43.2 dB | -48.7 dB |
+| Offset after calibration, worst of 6 seeds | 8 mV max | model | 2.56 mV | 2.06 mV | 2.59 mV | 3.10 mV |
 | DAC range, least of 6 seeds, settled | 60 mV min | model, transistor bit currents | 74.7 mV | 82.0 mV | 62.6 mV | 67.0 mV |
 | Offset after trim with the model's codes, LO running, worst of 2 seeds | 8 mV max | extracted | 2.75 mV | 1.99 mV | 2.16 mV | 2.47 mV |
 | Supply power, LO running | 12 mW max at tt | extracted | 9.95 mW | 6.73 mW | 4.33 mW | 15.7 mW |
 | Model against transistors, conversion gain at LO 3.68 GHz | 1 dB max | model and extracted | 0.04 dB | 0.01 dB | 0.11 dB | 0.12 dB |
-| Input 1 dB compression with the settled swing (stretch) | -30 dBm min | model | -30.6 dBm | -30.0 dBm | -27.0 dBm | -30.5 dBm |
+| Input 1 dB compression with the settled swing (stretch) | -30 dBm min | model | -30.6 dBm | -30.3 dBm | -27.1 dBm | -30.3 dBm |
 | I/Q gain mismatch (stretch) | 0.5 dB max | extracted | 0.019 dB | 0.089 dB | 0.139 dB | 0.038 dB |
 | Offset after calibration on transistors from enable, LO parked, 2 seeds | 8 mV max at tt | extracted | 1.12, 1.02 mV | | | |
 | Bias settling from enable or a supply ramp | 4 us max | schematic | 1.70 us | 2.24 us | 1.95 us | 1.30 us |
@@ -65,10 +65,10 @@ The logic waits for bias_ok and four cycles of cal_clk, then searches I and Q in
 |---|---|---|---|---|
 | Offset after calibration, model, 12 seeds: mean, greatest | 1.49, 2.56 mV | 1.39, 2.71 mV | missing, see below | 1.84, 3.47 mV |
 | DAC range, model, settled, 12 seeds: least | 74.7 mV | 82.0 mV | 62.6 mV (6 seeds of the CI run) | 67.0 mV |
-| DAC step, model, settled, typical devices | 2.52 mV | 2.80 mV | | |
-| Offset before trim, LO running, 2 seeds, worst | 3.9 mV | 3.1 mV | 3.4 mV | 2.4 mV |
+| DAC step, model, settled, typical devices | 2.52 mV | 2.79 mV | | |
+| Offset before trim, LO running, 2 seeds, worst | 3.8 mV | 3.1 mV | 3.4 mV | 2.4 mV |
 
-The 12-seed figures are from runs/calibration.md (`make mismatch_calibration`), whose ss_cold sweep stopped on seed 9 with 'timestep too small' in the parameter run, so ss_cold gives the six seeds of the CI run. The settled step at ss_hot (2.80 mV, `signoff sim signoff/azofrontend.toml calibration --corner ss_hot --samples 0`) is under the plan's 3.0 mV, where the load alone read 3.11 mV.
+The 12-seed figures are from runs/calibration.md (`make mismatch_calibration`), whose ss_cold sweep stopped on seed 9 with 'timestep too small' in the parameter run, so ss_cold gives the six seeds of the CI run. The settled step at ss_hot (2.79 mV, `signoff sim signoff/azofrontend.toml calibration --corner ss_hot --samples 0`) is under the plan's 3.0 mV, where the load alone read 3.11 mV.
 
 ## Power
 
@@ -99,9 +99,9 @@ where N_rf is the counted RF noise current density and N_bb the counted noise de
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| LNA noise into the switches at 1.84 GHz | 7.37 pA/rtHz | 5.72 pA/rtHz | 4.38 pA/rtHz | 8.56 pA/rtHz |
+| LNA noise into the switches at 1.84 GHz | 7.37 pA/rtHz | 5.71 pA/rtHz | 4.38 pA/rtHz | 8.56 pA/rtHz |
 | Transconductor noise (pair, gate resistors, bleed) into the switches at 1.84 GHz | 2.97 pA/rtHz | 3.01 pA/rtHz | 2.46 pA/rtHz | 2.94 pA/rtHz |
-| G_m, switch current per volt of EMF at 1.84 GHz | 5.06 mS | 3.50 mS | 2.87 mS | 6.44 mS |
+| G_m, switch current per volt of EMF at 1.84 GHz | 5.05 mS | 3.50 mS | 2.87 mS | 6.44 mS |
 | RF part referred to the EMF | 1.57 nV/rtHz | 1.84 nV/rtHz | 1.75 nV/rtHz | 1.41 nV/rtHz |
 | Devices after the switches at the pins, 100 kHz | 24.4 nV/rtHz | 29.2 nV/rtHz | 21.9 nV/rtHz | 20.0 nV/rtHz |
 | Baseband part referred to the EMF | 0.45 nV/rtHz | 0.72 nV/rtHz | 0.66 nV/rtHz | 0.32 nV/rtHz |
@@ -131,12 +131,12 @@ The model settles both pins of each channel on these currents and finds where th
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Input 1 dB compression | -30.6 dBm | -30.0 dBm | -27.0 dBm | -30.5 dBm |
-| Small-signal settled gain in the model | 36.4 dB | 32.9 dB | 29.5 dB | 38.5 dB |
-| Settled output at compression, I and Q combined | 0.75 V | 0.55 V | 0.55 V | 0.94 V |
-| Lowest pin at compression | 0.38 V | 0.37 V | 0.41 V | 0.37 V |
+| Input 1 dB compression | -30.6 dBm | -30.3 dBm | -27.1 dBm | -30.3 dBm |
+| Small-signal settled gain in the model | 36.3 dB | 33.0 dB | 29.6 dB | 38.4 dB |
+| Settled output at compression, I and Q combined | 0.75 V | 0.54 V | 0.55 V | 0.94 V |
+| Lowest pin at compression | 0.39 V | 0.38 V | 0.42 V | 0.36 V |
 
-These come from `signoff sim signoff/azofrontend.toml linearity --corner tt,ss_hot,ss_cold,ff_cold -j 2`, which took 284 to 354 CPU-s a corner, and runs/linearity.md gives the settled gain against input power. At full gain the figure misses the -30 dBm stretch limit at tt, ss_hot and ff_cold, by 0.02 to 0.6 dB, and the row is printed as it stands. At ss_cold the gain is lowest and the RF path itself compresses first.
+These come from `make linearity_sweep`, whose first step, `signoff sim signoff/azofrontend.toml linearity --corner tt,ss_hot,ss_cold,ff_cold -j 4`, took 221 to 293 CPU-s a corner, and runs/linearity.md, which it writes, gives the settled gain against input power. At full gain the figure misses the -30 dBm stretch limit at tt, ss_hot and ff_cold, by 0.3 to 0.6 dB, and the row is printed as it stands. At ss_cold the gain is lowest and the RF path itself compresses first.
 
 The bench does not run the settled output itself on transistors, because each level would need several microseconds of the 400 kHz pole. The model leaves out the change of the I and Q split with level, and it gives the node with the smaller current, where that one goes down, the curve of the node with the larger current.
 
@@ -152,8 +152,8 @@ The bench does not run the settled output itself on transistors, because each le
 
 ![LNA layout](lna_layout.png)
 
-The first four come from `make datasheet`, which runs the curve benches of bench/curves.toml at the four corners and doc/plots.py, and each caption names its command. The layout is drawn by `make layout-plot`.
+The first four come from `make datasheet`, which runs the curve benches of bench/curves.toml at the four corners and doc/plots.py, and each caption names its command. They were drawn before the inverter channel's substrate tie was added to the drawn LNA (0.9 fF more wiring), and were not redrawn. The layout is drawn by `make layout-plot`.
 
 ## Records
 
-runs/dac_step_range.md (`make mismatch_dac`), runs/calibration.md (`make mismatch_calibration`) and runs/linearity.md (`make linearity_sweep`) were made on the circuits of this datasheet. The DAC's own bench, with its own PTAT input about 10 % under the receiver's, gives a settled range of 58.7 mV at least at ss_cold over 30 seeds, while the model's range in the receiver is 62.6 mV at least over the CI run's six seeds there. The corner crossings (runs/crossings.md), the comparator offset (runs/comparator_offset.md, sigma 1.08 mV at tt) and the two offset records before trim (runs/offset_lo_parked.md, runs/offset_lo_running.md) were made before the mixers' current bleed and the LNA's 16 um inverter fingers, and were not rerun.
+runs/dac_step_range.md (`make mismatch_dac`, the DAC block alone) and runs/linearity.md (`make linearity_sweep`) were made on the circuits of this datasheet, and runs/calibration.md (`make mismatch_calibration`) before the inverter channel's substrate tie was added to the drawn LNA. The DAC's own bench, with its own PTAT input about 10 % under the receiver's, gives a settled range of 58.7 mV at least at ss_cold over 30 seeds, while the model's range in the receiver is 62.6 mV at least over the CI run's six seeds there. The corner crossings (runs/crossings.md), the comparator offset (runs/comparator_offset.md, sigma 1.08 mV at tt) and the two offset records before trim (runs/offset_lo_parked.md, runs/offset_lo_running.md) were made before the mixers' current bleed and the LNA's 16 um inverter fingers, and were not rerun.

@@ -72,7 +72,7 @@ These entries come from the second pass over the corners and crossings, before a
 - **The first floor plan cost too much.** With the input and cross-coupling plates in columns apart from the devices, the extraction put 143 fF on each source, 52 fF on each gate, 38 fF on each drain and 29 fF on each output, against the few fF that the schematic had carried. At ss_hot the noise figure rose from 3.92 to 4.47 dB, the LNA gain fell by 2.4 dB, and S11 at tt went from -13.1 to -10.75 dB. The second floor plan puts each stage in two facing rows around one drain channel, the cross-coupling plates under the pair, the coupling plates at its sides and every plate on a single via stack at its inner edge, with the feedback resistors under the coupling plates. The totals are now 114 fF on each source, 39 on each gate, 29 on each drain, 42 on each inverter input and 15 on each output, and the layout costs 0.34 dB of noise figure and 1.6 dB of gain at ss_hot. Part of it cannot go: each MIM top plate carries its TopMetal1 edge to substrate, and the 56 drain-source strip pairs of the common-gate devices couple about 10 fF on their own.
 - **Gain at ss_cold on the drawn LNA.** The extracted gain was 27.91 dB at ss_cold with the LO at 3.76 GHz. The drain node is capacitive at 1.84 GHz, so R_L is no lever (back at 970 ohm it gave 0.4 dB). The fixes were a stronger well bias (4 uA in the diode, 0.04 V more forward bias), wider inverters (24 and 28 fingers), a 1 pF mixer coupling MIM (0.15 dB) and 6.3 kohm mixer loads (0.4 dB), with the DAC's PTAT copy scaled to 0.95 so that its step in mV stays where it was. A 6.5 kohm load gave 0.7 dB but left the on switch in triode at ff, 1.08 V, 85 C.
 - **The headroom rule was missed by 50 mV.** The scratch copy that sized R_L carried 0.59 mA, but the circuit's replica gives the pair 0.626 mA, so (R_L + R_B) I was 0.69 V at tt with R_L at 680 ohm. R_L went to 590 ohm (0.635 V at tt), which raised the extracted noise figure at ss_hot to 4.51 dB. A wider pair (56 fingers, with its replica), the wider inverters and the stronger well bias brought it back to 4.44 dB, for 0.5 dB of S11 at ss_hot.
-- **Substrate tie reach.** The tie strips below the well and above the footer leave the lower half of the inverter NMOS fingers, which are 16 um long, more than 20 um from any tie, against the layout rules' 20 um from any portion of N+Activ (7.2 Latch-up, LU.b). The kit's KLayout deck flags an active only where none of it is in reach, so it passes these fingers. A tie strip runs along the middle of the inverter channel, joined in Metal1 to the outer strips of the NMOS dummies, and `make tie-reach` checks the rule part by part. The strip raises the extracted wiring from 713.1 to 714.0 fF (`signoff run signoff/lna.toml --only pex` before and after it).
+- **Substrate tie reach.** The tie strips below the well and above the footer leave the lower half of the inverter NMOS fingers, which are 16 um long, more than 20 um from any tie, against the layout rules' 20 um from any portion of N+Activ (7.2 Latch-up, LU.b). The kit's KLayout deck flags an active only where none of it is in reach, so it passes these fingers. A tie strip runs along the middle of the inverter channel, joined in Metal1 to the outer strips of the NMOS dummies, and `make tie-reach` checks the rule part by part. The strip raises the extracted wiring from 713.1 to 714.0 fF (`signoff run signoff/lna.toml --only pex` before and after it). The compression point moved with it from -30.0 to -30.3 dBm at ss_hot and from -30.5 to -30.3 dBm at ff_cold (the linearity bench at those corners on both drawings, `signoff sim signoff/azofrontend.toml linearity --corner ss_hot,ff_cold -j 2`), so the model's fit of the swing table responds to fractions of a femtofarad at the inverter outputs. Of the other figures in the datasheet's table of rows, those that changed as printed are r_o at tt (62.6 to 62.5 kohm), the supply rejection at ss_cold (-43.1 to -43.2 dB) and the offset after calibration at ss_hot and ss_cold (2.05 to 2.06 mV, 2.64 to 2.59 mV).
 - **Feedback resistors in segments.** The layout folds each 62 kohm feedback resistor into four segments, which the extraction keeps as four devices, so the loops bench found no resistor from out_p to inv_p. The bench now follows a series chain of resistors whose inner nets touch nothing else.
 - **DAC codes in the second transient.** In a deck with the logic's reset table, a second transient started with the codes at 000000, so the gain bench's second LO edge ran with 79 mV of DAC offset at tt. The gain came out right, because it is taken against the same window's quiet current, but the edge's operating point was wrong. gain and psrr now reset the circuit before each transient and check that the codes stay at mid-scale in every window.
 - **Supply rejection fell with this revision.** The parked part of psrr at ss_cold fell from -47 to -40 dB over the same three seeds, between the first cut's LNA and the drawn one with its wider inverters and the 1 pF mixer coupling. The inverter outputs sit near half of vdd and follow it, and the larger MIM passes more of that ripple into the transconductor gates, which is the likely path; the two changes were not run apart. The worst of three seeds is -36.2 dB against the -33 dB target and the -30 dB row.
@@ -107,5 +107,5 @@ These entries come from reading the gain as an output pin would show it, and fro
 - **The settled range missed at ss_cold.** With the settled resistance the model's DAC range at ss_cold fell from 65.7 mV to 58.8 to 61.9 mV over the six seeds, two of them under 60 mV, while its step at ss_hot fell to 2.58 to 2.72 mV. The DAC's PTAT copy went from 0.95 to 1.01 of the leg (8.1 um), which restores the range with the step still under 3.0 mV at 85 C.
 - **The gain at ss_cold had no room for layout.** The settled extracted gain at ss_cold was 27.9 dB, and the plan asks for 29.5 dB so that the mixers and the LO path can still be drawn. r_o was not the lever. Switches of 0.4 um instead of 0.25 um raised it by 5 % at tt and cost 0.5 dB of conversion, and a bleed PMOS of 1 um instead of 0.5 um changed nothing (lo_path), because the output resistance comes from the switch pair's steering while both switches conduct. The lever is the transconductance. A PMOS bleed feeds about half of each transconductor's current into its drain node, so the pair runs near 95 uA at tt while the switches and loads keep 45 to 50 uA and their drop. The conversion from the mixer inputs rose by 3.5 dB at ss_cold, 3.2 dB at tt and 2.9 dB at ff, 1.08 V, 85 C (lo_path), for 0.2 mW. The replica went from 5.3 to 3.3 um for the higher current density, and the switch-gate shift resistor from 16 to 10 kohm: at 12 kohm the on switch kept 58 mV of margin in lo_path at ff, 1.08 V, 85 C, and at 10 kohm 95 mV, while the transconductor margin at ss_cold rose from 45 to 78 mV. In the receiver the settled gain is 31.0 dB at ss_cold and 33.2 dB at ss_hot (worse LO edge), and the on-switch margin at ff, 1.08 V, 85 C is 29 mV against 24 mV before. The bleed's mismatch reaches the output only through the commutation, as the pair's own does.
 - **The bleed widens the switch current's spread.** The switches carry the transconductor's current less the bleed, about half of it, so an error in either reaches the switch current doubled. In the parameter runs of the 12-seed calibration record each mixer's switch current over the window spans 67 to 113 uA at tt (92 uA with typical devices) and 34 to 72 uA at ss_cold (56 uA). Most of it comes from the 3.3 um replica that sets the transconductors' gate bias and from the 4 um mirror that feeds the bleed. The calibration still holds on every seed that ran, but the output common mode and the on switch's margin move with it, and at ss_cold seed 9 (34 uA on I) the parameter run stopped with 'timestep too small' during its comparator strobes. This is not fixed yet. The levers are a larger replica and mirror at the same current density, which need more bias current, or a smaller bleed share, which gives back part of the gain.
-- **The compression point left out the swing, and a small-probe table showed none.** At zero IF an in-band tone sits below the 400 kHz pole, so the whole gain appears at the pins. Windows with the pins clamped up to 0.6 V apart and a -50 dBm probe moved the node currents only linearly (r_o of 65 to 80 kohm) and the conversion by under 1 %, so a model on that table stayed linear. A scratch copy with small output plates, whose pins settle in nanoseconds, showed what sets the point: each node's mean current rises with level (75 % at -32 dBm), and a node taken down loses current in proportion to what it carries, 2.5 to 3 times its static current near compression. The linearity bench therefore takes its table with a -32 dBm tone at the carrier, clamping the node with the larger current 0.1 to 0.8 V down, and waits 34 ns after the level step, because the bias follows a large tone over about 30 ns (an earlier window overstated the rise by a third at tt). The model settles both pins of each channel on that table. The figure is -30.6, -30.0, -27.0 and -30.5 dBm at tt, ss_hot, ss_cold and ff_cold, and the scratch copy at tt compressed at -31.5 dBm, so the model is about 0.9 dB optimistic there. The bench costs about 5 CPU-minutes a run against 45 s before.
-- **CI over its CPU budget again.** The CI run of 13e66c9 took 195.3 CPU-minutes against 150. Per run, linearity went from 45 to 385 CPU-s (the 34 ns wait and eight clamped windows), model_gain from 133 to 292 s, trim from 98 to 150 s and calibration from 77 to 104 s, and the deck benches together came to about 100 CPU-minutes. Fewer clamped windows and a shorter wait in linearity, and a receiver gain run in model_gain at one LO edge without the pin step, are the first levers; none was tried here.
+- **The compression point left out the swing, and a small-probe table showed none.** At zero IF an in-band tone sits below the 400 kHz pole, so the whole gain appears at the pins. Windows with the pins clamped up to 0.6 V apart and a -50 dBm probe moved the node currents only linearly (r_o of 65 to 80 kohm) and the conversion by under 1 %, so a model on that table stayed linear. A scratch copy with small output plates, whose pins settle in nanoseconds, showed what sets the point: each node's mean current rises with level (75 % at -32 dBm), and a node taken down loses current in proportion to what it carries, 2.5 to 3 times its static current near compression. The linearity bench therefore takes its table with a -32 dBm tone at the carrier, clamping the node with the larger current 0.1 to 0.8 V down, and waits 34 ns after the level step, because the bias follows a large tone over about 30 ns (an earlier window overstated the rise by a third at tt). The model settles both pins of each channel on that table. The figure is -30.6, -30.3, -27.1 and -30.3 dBm at tt, ss_hot, ss_cold and ff_cold, and the scratch copy at tt compressed at -31.5 dBm, so the model is about 0.9 dB optimistic there. The bench costs about 5 CPU-minutes a run against 45 s before.
+- **CI over its CPU budget again.** The CI run of 13e66c9 took 195.3 CPU-minutes against 150. Per run, linearity went from 45 to 385 CPU-s (the 34 ns wait and eight clamped windows), model_gain from 133 to 292 s, trim from 98 to 150 s and calibration from 77 to 104 s, and the deck benches together came to about 100 CPU-minutes. Fewer clamped windows and a shorter wait in linearity, and a receiver gain run in model_gain at one LO edge without the pin step, are the first levers; none was tried here. The CI run of f31b241, with the same benches, took 138.1 CPU-minutes, each command bench about two thirds of its time a run in the run of 13e66c9; the benches are the same, so the difference comes from the machine that each run had.
