@@ -418,8 +418,11 @@ nmos_dummies = row("nmos", n_finger, n_length, n_count, UPPER, columns, y_nmos, 
                    lambda side: dict(gate=f"inv_{side}", source="foot"), tie=(y_ptap_top + 0.5, "Metal1"))
 channel(LOWER, UPPER, columns, column, y_out_low, y_out_high, (-x_rf, x_rf))
 # Substrate tie along the middle of the channel: without it the lower half of the 16 um NMOS
-# fingers lies over 20 um from the ties above the footer and below the well (LU.b, each part).
-# The outer strips of the NMOS dummies join it to the footer's tie strip.
+# fingers lies over 20 um from the ties above the footer and below the well (LU.b, each part);
+# with it every part of the LNA is within 15.2 um of a tie. It is 1 um high like the other
+# strips, and centred so that its Metal1 keeps 1.5 um from the drain tracks' via pads and its
+# active 1.55 um from the PMOS well (NW.f asks 0.24 um). It spans the row, as the strips of the
+# common-gate pair do. The outer strips of the NMOS dummies join it to the footer's tie strip.
 y_ptap_channel = (y_out_low + y_out_high) / 2 - 0.5
 tie_strip("ptap1", -row_half, row_half, y_ptap_channel)
 for x in nmos_dummies:

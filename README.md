@@ -67,7 +67,7 @@ Not yet settled: the current bleed doubles the spread of the switch current with
 
 ## The drawn LNA
 
-The LNA core is 313.8 by 147.4 um (46,254 um2), most of it MIM. The common-gate pair and the two inverters are interdigitated checkerboards with dummies at the row ends, the plates are mirror-symmetric about the centre line, the two sides' load and bias resistors sit side by side at the centre, and the feedback resistors lie mirrored under the coupling plates. Substrate tie strips run below and above the common-gate pair, along the middle of the inverter channel, above the footer and across the bias column, so that every part of N+Activ lies within 20 um of a tie (SG13G2 layout rules, 7.2 Latch-up, rule LU.b). The kit's KLayout deck, which signoff runs, checks LU.b for each transistor's active as a whole, and it passes a long finger whose near end sits by a tie, so `make tie-reach` (layout/tie_reach.py, run in CI) checks every part, and finds none beyond 20 um. `signoff run signoff/lna.toml` runs the kit's KLayout DRC (no errors), Magic and netgen LVS (a match) and a capacitance extraction (714 fF of wiring), and holds the noise row on the LNA alone with its real loads: 3.67, 4.26, 3.91 and 3.23 dB at tt, ss_hot, ss_cold and ff_cold, from the same CI run. Three planted faults are caught there: the cross-coupling capacitors taken to their own side in schematic and drawing (the noise row, 19.9 dB), a neutralising plate wired to its own side's source (LVS), and the inverter channel's tie strip left out (the tie reach check, which then lists six parts of the inverter NMOS fingers beyond 20 um).
+The LNA core is 313.8 by 147.4 um (46,254 um2), most of it MIM. The common-gate pair and the two inverters are interdigitated checkerboards with dummies at the row ends, the plates are mirror-symmetric about the centre line, the two sides' load and bias resistors sit side by side at the centre, and the feedback resistors lie mirrored under the coupling plates. Substrate tie strips run below and above the common-gate pair, along the middle of the inverter channel, above the footer and across the bias column, so that every part of N+Activ lies within 20 um of a tie (SG13G2 layout rules, 7.2 Latch-up, rule LU.b). The kit's KLayout deck, which signoff runs, checks LU.b for each transistor's active as a whole, and it passes a long finger whose near end sits by a tie, so `make tie-reach` (layout/tie_reach.py, run in CI) checks every part. In the CI run below it found none beyond 20 um, and every part lies within 15.2 um of a tie. `signoff run signoff/lna.toml` runs the kit's KLayout DRC (no errors), Magic and netgen LVS (a match) and a capacitance extraction (714 fF of wiring), and holds the noise row on the LNA alone with its real loads: 3.67, 4.26, 3.91 and 3.23 dB at tt, ss_hot, ss_cold and ff_cold, from the same CI run. Three planted faults are caught there: the cross-coupling capacitors taken to their own side in schematic and drawing (the noise row, 19.9 dB), a neutralising plate wired to its own side's source (LVS), and the inverter channel's tie strip left out (the tie reach check, which then lists six parts of the inverter NMOS fingers beyond 20 um).
 
 ![LNA layout](doc/lna_layout.png)
 

@@ -72,7 +72,7 @@ These entries come from the second pass over the corners and crossings, before a
 - **The first floor plan cost too much.** With the input and cross-coupling plates in columns apart from the devices, the extraction put 143 fF on each source, 52 fF on each gate, 38 fF on each drain and 29 fF on each output, against the few fF that the schematic had carried. At ss_hot the noise figure rose from 3.92 to 4.47 dB, the LNA gain fell by 2.4 dB, and S11 at tt went from -13.1 to -10.75 dB. The second floor plan puts each stage in two facing rows around one drain channel, the cross-coupling plates under the pair, the coupling plates at its sides and every plate on a single via stack at its inner edge, with the feedback resistors under the coupling plates. The totals are now 114 fF on each source, 39 on each gate, 29 on each drain, 42 on each inverter input and 15 on each output, and the layout costs 0.34 dB of noise figure and 1.6 dB of gain at ss_hot. Part of it cannot go: each MIM top plate carries its TopMetal1 edge to substrate, and the 56 drain-source strip pairs of the common-gate devices couple about 10 fF on their own.
 - **Gain at ss_cold on the drawn LNA.** The extracted gain was 27.91 dB at ss_cold with the LO at 3.76 GHz. The drain node is capacitive at 1.84 GHz, so R_L is no lever (back at 970 ohm it gave 0.4 dB). The fixes were a stronger well bias (4 uA in the diode, 0.04 V more forward bias), wider inverters (24 and 28 fingers), a 1 pF mixer coupling MIM (0.15 dB) and 6.3 kohm mixer loads (0.4 dB), with the DAC's PTAT copy scaled to 0.95 so that its step in mV stays where it was. A 6.5 kohm load gave 0.7 dB but left the on switch in triode at ff, 1.08 V, 85 C.
 - **The headroom rule was missed by 50 mV.** The scratch copy that sized R_L carried 0.59 mA, but the circuit's replica gives the pair 0.626 mA, so (R_L + R_B) I was 0.69 V at tt with R_L at 680 ohm. R_L went to 590 ohm (0.635 V at tt), which raised the extracted noise figure at ss_hot to 4.51 dB. A wider pair (56 fingers, with its replica), the wider inverters and the stronger well bias brought it back to 4.44 dB, for 0.5 dB of S11 at ss_hot.
-- **Substrate tie reach.** The tie strips below the well and above the footer leave the lower half of the inverter NMOS fingers, which are 16 um long, more than 20 um from any tie, against the layout rules' 20 um from any portion of N+Activ (7.2 Latch-up, LU.b). The kit's KLayout deck flags an active only where none of it is in reach, so it passes these fingers. A tie strip runs along the middle of the inverter channel, joined in Metal1 to the outer strips of the NMOS dummies, and `make tie-reach` checks the rule part by part. The strip raises the extracted wiring from 713.1 to 714.0 fF (`signoff run signoff/lna.toml --only pex` before and after it). The compression point moved with it from -30.0 to -30.3 dBm at ss_hot and from -30.5 to -30.3 dBm at ff_cold (the linearity bench at those corners on both drawings, `signoff sim signoff/azofrontend.toml linearity --corner ss_hot,ff_cold -j 2`), so the model's fit of the swing table responds to fractions of a femtofarad at the inverter outputs. Of the other figures in the datasheet's table of rows, those that changed as printed are r_o at tt (62.6 to 62.5 kohm), the supply rejection at ss_cold (-43.1 to -43.2 dB) and the offset after calibration at ss_hot and ss_cold (2.05 to 2.06 mV, 2.64 to 2.59 mV).
+- **Substrate tie reach.** The tie strips below the well and above the footer leave the lower half of the inverter NMOS fingers, which are 16 um long, more than 20 um from any tie, against the layout rules' 20 um from any portion of N+Activ (7.2 Latch-up, LU.b). The kit's KLayout deck flags an active only where none of it is in reach, so it passes these fingers. A tie strip runs along the middle of the inverter channel, joined in Metal1 to the outer strips of the NMOS dummies, and `make tie-reach` checks the rule part by part; every part of the LNA now lies within 15.2 um of a tie. The first link to vss ran at the x of the common-gate dummies' outer strip, where the narrower inverter row has no dummy, so it joined nothing; LVS could not show it, because the substrate joins every tie anyway. The link now uses the inverter dummies' own outer strips, which the row drawing returns. The strip raises the extracted wiring from 713.1 to 714.0 fF (`signoff run signoff/lna.toml --only pex` before and after it). The compression point moved with it from -30.0 to -30.3 dBm at ss_hot and from -30.5 to -30.3 dBm at ff_cold (the linearity bench at those corners on both drawings, `signoff sim signoff/azofrontend.toml linearity --corner ss_hot,ff_cold -j 2`), so the model's fit of the swing table responds to fractions of a femtofarad at the inverter outputs. Of the other figures in the datasheet's table of rows, those that changed as printed are r_o at tt (62.6 to 62.5 kohm), the supply rejection at ss_cold (-43.1 to -43.2 dB) and the offset after calibration at ss_hot and ss_cold (2.05 to 2.06 mV, 2.64 to 2.59 mV).
 - **Feedback resistors in segments.** The layout folds each 62 kohm feedback resistor into four segments, which the extraction keeps as four devices, so the loops bench found no resistor from out_p to inv_p. The bench now follows a series chain of resistors whose inner nets touch nothing else.
 - **DAC codes in the second transient.** In a deck with the logic's reset table, a second transient started with the codes at 000000, so the gain bench's second LO edge ran with 79 mV of DAC offset at tt. The gain came out right, because it is taken against the same window's quiet current, but the edge's operating point was wrong. gain and psrr now reset the circuit before each transient and check that the codes stay at mid-scale in every window.
 - **Supply rejection fell with this revision.** The parked part of psrr at ss_cold fell from -47 to -40 dB over the same three seeds, between the first cut's LNA and the drawn one with its wider inverters and the 1 pF mixer coupling. The inverter outputs sit near half of vdd and follow it, and the larger MIM passes more of that ripple into the transconductor gates, which is the likely path; the two changes were not run apart. The worst of three seeds is -36.2 dB against the -33 dB target and the -30 dB row.
