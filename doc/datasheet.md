@@ -66,16 +66,16 @@ The logic waits for bias_ok and four cycles of cal_clk, then searches I and Q in
 | Offset after calibration, model, 12 seeds: mean, greatest | 1.49, 2.56 mV | 1.39, 2.71 mV | missing, see below | 1.84, 3.47 mV |
 | DAC range, model, settled, 12 seeds: least | 74.7 mV | 82.0 mV | 62.6 mV (6 seeds of the CI run) | 67.0 mV |
 | DAC step, model, settled, typical devices | 2.52 mV | 2.79 mV | | |
-| Offset before trim, LO running, 2 seeds, worst | 3.8 mV | 3.1 mV | 3.4 mV | 2.4 mV |
+| Offset before trim, LO running, 2 seeds, worst, extracted (trim run) | 3.8 mV | 3.1 mV | 3.4 mV | 2.4 mV |
 
-The 12-seed figures are from runs/calibration.md (`make mismatch_calibration`), whose ss_cold sweep stopped on seed 9 with 'timestep too small' in the parameter run, so ss_cold gives the six seeds of the CI run. The settled step at ss_hot (2.79 mV, `signoff sim signoff/azofrontend.toml calibration --corner ss_hot --samples 0`) is under the plan's 3.0 mV, where the load alone read 3.11 mV.
+The 12-seed figures are from runs/calibration.md (`make mismatch_calibration`), whose ss_cold sweep stopped on seed 9 with 'timestep too small' in the parameter run, so ss_cold gives the six seeds of the CI run. The settled step at ss_hot (2.79 mV, `signoff sim signoff/azofrontend.toml calibration --corner ss_hot --samples 0`) is under the plan's 3.0 mV, where the load alone read 3.11 mV. The DAC step at tt and the offsets before trim come from the CI run that the README's CPU time section names.
 
 ## Power
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Supply power, LO running, RF quiet (gain bench) | 9.95 mW | 6.73 mW | 4.33 mW | 15.7 mW |
-| Supply current, enable low (power_down bench) | 0.16 uA | 0.37 uA | 0.001 uA | 0.08 uA |
+| Supply power, LO running, RF quiet, extracted (gain bench) | 9.95 mW | 6.73 mW | 4.33 mW | 15.7 mW |
+| Supply current, enable low, extracted (power_down bench) | 0.16 uA | 0.37 uA | 0.001 uA | 0.08 uA |
 
 The power-down figures come from `signoff sim bench/curves.toml power_down --corner tt,ss_hot,ss_cold,ff_cold`. The comparators' SR latches are pulled into a decided state there, because the operating point can leave them balanced (design notes, Model, calibration and trim).
 

@@ -108,4 +108,4 @@ These entries come from reading the gain as an output pin would show it, and fro
 - **The gain at ss_cold had no room for layout.** The settled extracted gain at ss_cold was 27.9 dB, and the plan asks for 29.5 dB so that the mixers and the LO path can still be drawn. r_o was not the lever. Switches of 0.4 um instead of 0.25 um raised it by 5 % at tt and cost 0.5 dB of conversion, and a bleed PMOS of 1 um instead of 0.5 um changed nothing (lo_path), because the output resistance comes from the switch pair's steering while both switches conduct. The lever is the transconductance. A PMOS bleed feeds about half of each transconductor's current into its drain node, so the pair runs near 95 uA at tt while the switches and loads keep 45 to 50 uA and their drop. The conversion from the mixer inputs rose by 3.5 dB at ss_cold, 3.2 dB at tt and 2.9 dB at ff, 1.08 V, 85 C (lo_path), for 0.2 mW. The replica went from 5.3 to 3.3 um for the higher current density, and the switch-gate shift resistor from 16 to 10 kohm: at 12 kohm the on switch kept 58 mV of margin in lo_path at ff, 1.08 V, 85 C, and at 10 kohm 95 mV, while the transconductor margin at ss_cold rose from 45 to 78 mV. In the receiver the settled gain is 31.0 dB at ss_cold and 33.2 dB at ss_hot (worse LO edge), and the on-switch margin at ff, 1.08 V, 85 C is 29 mV against 24 mV before. The bleed's mismatch reaches the output only through the commutation, as the pair's own does.
 - **The bleed widens the switch current's spread.** The switches carry the transconductor's current less the bleed, about half of it, so an error in either reaches the switch current doubled. In the parameter runs of the 12-seed calibration record each mixer's switch current over the window spans 67 to 113 uA at tt (92 uA with typical devices) and 34 to 72 uA at ss_cold (56 uA). Most of it comes from the 3.3 um replica that sets the transconductors' gate bias and from the 4 um mirror that feeds the bleed. The calibration still holds on every seed that ran, but the output common mode and the on switch's margin move with it, and at ss_cold seed 9 (34 uA on I) the parameter run stopped with 'timestep too small' during its comparator strobes. This is not fixed yet. The levers are a larger replica and mirror at the same current density, which need more bias current, or a smaller bleed share, which gives back part of the gain.
 - **The compression point left out the swing, and a small-probe table showed none.** At zero IF an in-band tone sits below the 400 kHz pole, so the whole gain appears at the pins. Windows with the pins clamped up to 0.6 V apart and a -50 dBm probe moved the node currents only linearly (r_o of 65 to 80 kohm) and the conversion by under 1 %, so a model on that table stayed linear. A scratch copy with small output plates, whose pins settle in nanoseconds, showed what sets the point: each node's mean current rises with level (75 % at -32 dBm), and a node taken down loses current in proportion to what it carries, 2.5 to 3 times its static current near compression. The linearity bench therefore takes its table with a -32 dBm tone at the carrier, clamping the node with the larger current 0.1 to 0.8 V down, and waits 34 ns after the level step, because the bias follows a large tone over about 30 ns (an earlier window overstated the rise by a third at tt). The model settles both pins of each channel on that table. The figure is -30.6, -30.3, -27.1 and -30.3 dBm at tt, ss_hot, ss_cold and ff_cold, and the scratch copy at tt compressed at -31.5 dBm, so the model is about 0.9 dB optimistic there. The bench costs about 5 CPU-minutes a run against 45 s before.
-- **CI over its CPU budget again.** The CI run of 13e66c9 took 195.3 CPU-minutes against 150. Per run, linearity went from 45 to 385 CPU-s (the 34 ns wait and eight clamped windows), model_gain from 133 to 292 s, trim from 98 to 150 s and calibration from 77 to 104 s, and the deck benches together came to about 100 CPU-minutes. Fewer clamped windows and a shorter wait in linearity, and a receiver gain run in model_gain at one LO edge without the pin step, are the first levers; none was tried here. The CI run of f31b241, with the same benches, took 138.1 CPU-minutes, each command bench about two thirds of its time a run in the run of 13e66c9; the benches are the same, so the difference comes from the machine that each run had.
+- **CI over its CPU budget again.** The CI run of 13e66c9 took 195.3 CPU-minutes against 150. Per run, linearity went from 45 to 385 CPU-s (the 34 ns wait and eight clamped windows), model_gain from 133 to 292 s, trim from 98 to 150 s and calibration from 77 to 104 s, and the deck benches together came to about 100 CPU-minutes. Fewer clamped windows and a shorter wait in linearity, and a receiver gain run in model_gain at one LO edge without the pin step, are the first levers; none was tried here. The CI runs of f31b241 and 56f1dc3, with the same benches, took 138.1 and 126.1 CPU-minutes, each command bench 0.56 to 0.70 of its time a run in the run of 13e66c9; the benches are the same, so the difference comes from the machine that each run had, and on a machine like that of 13e66c9 the budget would be missed again.
